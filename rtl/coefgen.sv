@@ -1,9 +1,8 @@
-// Coefficient generator, one per array. After each sample request it gives a one-cycle start
-// strobe, then 20 active cycles that carry c[k] = floor(k(N-1-k)/2^s) on the serial line, LSB
-// first and zero above bit 9. We keep k(N-1-k) and its step N-2-2k in registers, so the next
-// coefficient costs one add instead of a multiply. The frame strobe follows the last active
-// cycle of sample N-1, and osr_sel is registered as sample 0 starts, so a change waits for the
-// next frame.
+// The coefficient generator is shared by the whole array. Each sample request gives a one-cycle
+// start strobe and then 20 active cycles that carry c[k] = floor(k(N-1-k)/2^s) on the serial
+// line, LSB first and zero above bit 9. We step k(N-1-k) by N-2-2k once a sample instead of
+// multiplying. The frame strobe follows the last active cycle of sample N-1, and osr_sel is
+// registered as sample 0 starts, so a change waits for the next frame.
 module coefgen (
     input  logic clk,
     input  logic rst_n,
@@ -37,6 +36,8 @@ module coefgen (
     logic [COEF_BITS-1:0] coef_now;
     assign coef_now = osr_q ? COEF_BITS'(product >> 8) : COEF_BITS'(product >> 4);
 
+    // Requests must be at least 22 cycles apart, because one that arrives while a sample is
+    // still busy is dropped.
     logic idle;
     assign idle = !start && !active;
 

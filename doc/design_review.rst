@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
+cases through it by hand and reported only faults they could show. A second reading of the plan found
+three more cases (11 to 13 below). Each finding is listed with the test or run that now covers it, or with
+the part that will carry that test once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - serious
+     - With ``vlog`` at 1.30 V, ``vpix`` runs above the window top and the follower's current source
+       has no headroom at 1.62 V.
+     - ``vlog``, ``vmid`` and ΔVR are set from the photoreceptor's DC sweep at all five corners
+       (0.73 V, 1.185 V and 0.35 V).
+     - ``pr_dc`` at every corner, with the rows ``pr_margin`` (50 mV) and ``pr_headroom`` (150 mV).
+       The pixel bench prints each frame's density of ones and flags an overload.
+   * - 2
+     - serious
+     - No corner held the highest ``vpix`` at the lowest supply (sf, 1.62 V, 0 C).
+     - The corner sf_cold is in the locked limits.
+     - ``pr_dc`` and ``pixel`` at sf_cold.
+   * - 3
+     - serious
+     - A bench serial clock adds about 830 time points a cycle and pushes the pixel run past
+       signoff's time limit.
+     - The d_cosim wrapper makes the serial clock inside Icarus from phi2. Only ``d`` and phi2 cross
+       in, the code crosses out once a frame.
+     - ``signoff sim signoff/pixel.toml pixel --corner tt``; CPU time and time points are recorded in
+       the README, and the bench's ``minutes`` comes from that run.
+   * - 4
+     - moderate
+     - The model's polarity could differ from the transistors', so the agreement row fails by 71 % of
+       full scale.
+     - Polarity fixed: u = vmid − vpix, ``d`` = 1 when the integrator output is positive, c[k] added
+       when ``d`` is 1.
+     - The pixel bench's codes rise from 10 pA to 1 uA. The model's polarity test (u = ±0.25 V gives
+       ones densities of 0.857 and 0.143) comes with the model.
+   * - 5
+     - moderate
+     - The leak was overestimated by a factor of four, and peak SNR cannot see a dead zone.
+     - 1 − p ≈ (Cs/Ci)/A. The model prints PSNDR and the mid-scale dead-zone width.
+     - Model tests for p at A = 1000 and a sweep of u from 0 to 1 mV come with the model.
+   * - 6
+     - moderate
+     - White per-sample noise under-reports photoreceptor and flicker noise by about 11 dB at the
+       darkest point.
+     - The model generates low-pass photoreceptor noise and 1/f flicker, scaled to ``.noise``.
+     - Single-source model tests come with the model.
+   * - 7
+     - moderate
+     - With ``vcmi`` at 0.60 V the PMOS pair's tail loses its headroom at ss_cold and 1.62 V.
+     - ``vcmi`` is 0.45 V and the input pair is lvt with its well on vdd.
+     - ``ota_ac`` and ``integ_step`` print tail headroom and summing-node common mode at both window
+       ends, at every corner.
+   * - 8
+     - moderate
+     - In phi2 the summing nodes and the CMFB node see only capacitors, so ``.op`` sets them by gmin.
+     - Each such node gets a DC path through a large inductor to its end-of-phase value before the
+       loop is broken.
+     - ``ota_ac`` prints the operating point; the project's row ``ota_ocm`` holds the output common
+       mode within 20 mV of ``vocm``.
+   * - 9
+     - moderate
+     - A live ``osr_sel`` change in mid-frame gives garbage weights and a frame that runs to the
+       counter's wrap.
+     - ``osr_sel`` is registered per frame and a frame ends when k ≥ N − 1.
+     - The decimator's bench (not built yet) toggles ``osr_sel`` at k = 600, at k = 100 and in reset.
+   * - 10
+     - moderate
+     - Comparing the continuous common mode with its end value reads 128 cycles because of the CMFB's
+       phase-to-phase steps.
+     - The common mode is sampled once a cycle at the end of phi2; the ripple is printed on its own.
+     - ``startup`` at every corner prints both.
+   * - 11
+     - layout
+     - The core's leaves are drawn as separate cells, so the wires joining them would get no DRC, LVS
+       or extraction and would lose their estimated loads.
+     - The layout script will also place and wire the leaves as ``modulator``, checked and extracted in
+       its own configuration, and until then the wire loads stay in the parent.
+     - The drawn core (not built yet) carries it; the rule is in its pending row.
+   * - 12
+     - serious
+     - A start-up that leaves the output common mode at a rail still reads a figure of about one cycle.
+     - ``startup`` reports 128 cycles unless the last common-mode sample is within 50 mV of ``vocm``
+       and ``d`` toggles at least twice in the last 16 cycles with a mid-window input.
+     - ``startup`` at every corner, with the project's rows ``startup_cm`` and ``startup_toggles``. A
+       run with the bias current removed read 128 cycles and one toggle.
+   * - 13
+     - moderate
+     - Phase margin was measured in phi2 only, while the loop's unity-gain frequency is higher in phi1.
+     - ``ota_ac`` runs the phi1 and the phi2 configuration at both window ends, differential and
+       common mode.
+     - ``ota_ac`` at every corner prints ``pm_deg`` and ``cm_pm_deg`` for all four configurations,
+       and the locked rows judge the worst.
