@@ -61,10 +61,13 @@ Adecim [d_dig phi2_dig] [c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 
 .options klu bypass=1 reltol=2e-3
 
 .control
-save v(d)
+save v(d) v(xpix.vpix)
 tran 1u 33.83m
+* photoreceptor output at the end of the darkest and brightest frames, so mismatch shows
+meas tran vpix_10p_v find v(xpix.vpix) at=9.6606m
+meas tran vpix_1u_v find v(xpix.vpix) at=33.8m
 let points = length(time)
 print points
-rusage totiter traniter tranpoints totaltime
+rusage all
 .endc
 .end
