@@ -13,8 +13,8 @@ module decim_cosim #(
     assign phi2 = pins[0] === 1'b1;
 
     localparam realtime RESET_TIME = 5000.0;
-    localparam realtime CLOCK_LEAD = 20.0;
-    localparam realtime CLOCK_HALF = 294.844;
+    localparam realtime CLOCK_LEAD = 5000.0;
+    localparam realtime CLOCK_HALF = 5.0;
     localparam int      CLOCK_CYCLES = 32;
 
     logic sclk = 1'b0;
@@ -41,8 +41,10 @@ module decim_cosim #(
     end
 
     // serial clock bursts
-    // Each phi2 rising edge starts 32 cycles of 589.688 ns (32 x fmod). The burst ends 0.27 us
-    // before the next phi2 edge, so a late threshold crossing in the deck never cuts it short.
+    // The 32 serial cycles of a sample run as a 320 ns burst 5 us after phi2 rises, not spread over
+    // the whole cycle at 1.696 MHz. Icarus can't step back in time, so every serial edge that lands in
+    // an analog step ngspice later rejects ends in a time reversal; in the middle of phi2 the integrator
+    // has settled and ngspice takes long steps. d changes only at phi1's rise, so the sample is the same.
     // The pixel takes d at the second serial edge, 0.61 us after phi2 rises, while the
     // comparator still holds it.
     initial begin

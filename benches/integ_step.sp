@@ -44,7 +44,7 @@ Cpix vpix 0 1p
 Xmod vpix vpos vcmi vrefp vrefn vocm ib vbp phi1 phi2 d vdd 0 modulator
 
 * loads: photoreceptor current source on vbp, decimator gate on d
-XMvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdn d_load d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdp d_load d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

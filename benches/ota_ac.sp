@@ -45,7 +45,7 @@ Xota fsum_p fsum_n out_p out_n ocm ib vbp phi1 phi2 vdd 0 ota
 Xcmp out_p out_n phi1 q qb vdd 0 comparator
 
 * photoreceptor current source on vbp
-XMpr pr_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpr pr_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vpr pr_drain 0 {vmid}
 
 * wire loads as estimated in the modulator

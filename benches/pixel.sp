@@ -5,37 +5,7 @@
 .include $ROOT/cells/pixel.spice
 .param period=18.87u frame={256*18.87u}
 
-* supplies
-Vdd vdd 0 {vdd}
-Vlogs vlogs 0 {vlogv}
-Rlog vlogs vlog 1k
-Clog vlog 0 1p
-
-* references, 1 kohm and 1 pF each
-Vmids mids 0 {vmid}
-Rmid mids vmid 1k
-Cmid vmid 0 1p
-Vcmis cmis 0 {vcmi}
-Rcmi cmis vcmi 1k
-Ccmi vcmi 0 1p
-Vrefps refps 0 {vmid + dvr/2}
-Rrefp refps vrefp 1k
-Crefp vrefp 0 1p
-Vrefns refns 0 {vmid - dvr/2}
-Rrefn refns vrefn 1k
-Crefn vrefn 0 1p
-Vocms ocms 0 {vocm}
-Rocm ocms vocm 1k
-Cocm vocm 0 1p
-
-* column mirror
-Ib ib 0 {ibias}
-
-* clocks, 5 ns edges through 1 kohm
-Vphi1 phi1s 0 PULSE(0 {vdd_dig} 0.2u 5n 5n 9.2u {period})
-Vphi2 phi2s 0 PULSE(0 {vdd_dig} 9.635u 5n 5n 9.2u {period})
-Rphi1 phi1s phi1 1k
-Rphi2 phi2s phi2 1k
+.include $ROOT/benches/pixel_drive.inc
 
 * photocurrent, one decade up at the start of each frame from frame 2
 * Frame f starts at phi1's rise before its first sample, 0.2 us + f x 256 periods.
@@ -49,6 +19,10 @@ Iph pd 0 PWL(0 10p
 
 Xpix pd vlog vmid vcmi vrefp vrefn vocm ib phi1 phi2 d vdd 0 pixel
 
+* decimator input gate on d
+XMdn dl d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdp dl d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * decimator: d and phi2 cross into the co-simulated logic, the code comes back once a frame
 Abridge [d phi2] [d_dig phi2_dig] to_digital
 .model to_digital adc_bridge(in_low={vdd_dig/2} in_high={vdd_dig/2})
@@ -56,16 +30,18 @@ Adecim [d_dig phi2_dig] [c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 
 .model decim d_cosim simulation="ivlng" sim_args=["$ROOT/build/decim_cosim.vvp"]
 
 * The run is budgeted at 0.18 s of CPU a cycle. KLU and device bypass cut the cost of each time
-* point, and reltol = 2e-3 trims about a quarter of the points; the codes move by a few LSB against
-* the default tolerance, far below a decade's step.
-.options klu bypass=1 reltol=2e-3
+* point, and reltol = 3e-3 with 5 us steps in the flat phases trims a quarter of the points. Against
+* a run at the default tolerance the codes at tt moved by 837 LSB at most (0.5 % of full scale), about
+* one decision's weight, because a DC input's idle pattern depends on the integrator's exact state.
+* A decade's step is about 15 000 LSB.
+.options klu bypass=1 reltol=3e-3
 
 .control
 save v(d) v(xpix.vpix)
-tran 1u 33.83m
-* photoreceptor output at the end of the darkest and brightest frames, so mismatch shows
-meas tran vpix_10p_v find v(xpix.vpix) at=9.6606m
-meas tran vpix_1u_v find v(xpix.vpix) at=33.8m
+tran 5u 33.83m
+* photoreceptor output averaged over the darkest and brightest frames, so mismatch shows
+meas tran vpix_10p_v avg v(xpix.vpix) from=4.831m to=9.661m
+meas tran vpix_1u_v avg v(xpix.vpix) from=29.185m to=33.806m
 let points = length(time)
 print points
 rusage all

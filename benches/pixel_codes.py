@@ -58,7 +58,7 @@ def summarize(records):
     if len(records) < needed:
         raise CodesError(f"{len(records)} frames, the testbench needs {needed} (lead-in and six decades)")
 
-    # frame 0 is the lead-in
+    # frame 0 is a lead-in frame
     measured = records[1:needed]
     report = []
     for (frame, code, ones, n), current in zip(measured, CURRENTS):

@@ -47,7 +47,7 @@ def measure(columns):
     diff = [p - n for p, n in zip(columns[OUT_P], columns[OUT_N])]
     transfers = phases(time, columns[PHI2])[LEAD_IN:]
     if not transfers:
-        raise ValueError("no transfer phase after the lead-in")
+        raise ValueError("no transfer phase after its first cycles")
 
     steps = []
     for start, end in transfers:

@@ -58,5 +58,15 @@ Decimator wrapper never reset
 Pixel bench over its CPU budget
    With ngspice's default solver and tolerances the pixel bench cost 0.37 to 0.4 s of CPU a cycle, more
    than twice the budget of 0.18 s. About 210 time points a cycle are spent on the four clock edges,
-   where the blocks' own clock inverters switch. Fix: KLU, device bypass and reltol = 2e-3 in the
-   pixel deck only.
+   where the blocks' own clock inverters switch, and the trapezoidal steps there are limited by reltol,
+   not by trtol. Fix: KLU, device bypass, reltol = 3e-3 and 5 us steps in the flat phases, in the pixel
+   deck only. The run now costs 0.155 s a cycle, and its codes moved by 837 LSB at most against the
+   default tolerance.
+
+Co-simulation time reversal
+   One of thirteen pixel runs in the first full sign-off (sf_cold) was voided by ``time reversal in
+   Icarus Shim VPI``. The wrapper spread each sample's 32 serial cycles over the whole modulator cycle,
+   so Icarus was stepped at nearly every analog time point, and when ngspice rejected a step behind one
+   of them Icarus could not go back. Fix: the serial cycles run as a 320 ns burst 5 us into phi2, where
+   the integrator has settled and ngspice takes long steps. The burst changes no code, because ``d``
+   changes only at phi1's rise.

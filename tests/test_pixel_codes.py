@@ -49,7 +49,7 @@ def test_known_codes(tmp_path):
     result = run_case(tmp_path, "known.txt")
     assert result.returncode == 0, result.stdout
 
-    # rises 15000, 14000, 15000, 14000, 15000; the lead-in would add -10000
+    # rises 15000, 14000, 15000, 14000, 15000; a lead-in frame would add -10000
     assert figures(result.stdout) == {"min_rise_lsb": 14000}
 
     lines = frame_lines(result.stdout)

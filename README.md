@@ -1,0 +1,146 @@
+# gablogpixel
+
+gablogpixel is one pixel of a wide-dynamic-range image sensor on SKY130 at 1.8 V. A logarithmic
+photoreceptor compresses five decades of photocurrent (10 pA to 1 uA) into about 0.34 V, and the pixel's own
+first-order, one-bit, switched-capacitor delta-sigma modulator digitises it at 53 kHz. The pixel's own
+bit-serial decimator turns the bit stream into a 20-bit code with a parabolic window one frame long, weighted
+by 10-bit coefficients that the array broadcasts to every pixel. At OSR 256 a frame is 4.83 ms (207
+frames/s) and at OSR 1024 it is 19.3 ms (52 frames/s). The design follows *Digital Pixel Sensor Array with
+Logarithmic Delta-Sigma Architecture* (Sensors, 2013), sections 2 and 3.1.
+
+Every analog block is hand-written SPICE on the kit's devices, and the decimator is synthesisable
+SystemVerilog for `sky130_fd_sc_hd`. In the whole-pixel testbench the decimator runs in Icarus inside
+ngspice through `d_cosim`, so the code is computed during the transistor-level run.
+
+```
+                vlog                                 phi1, phi2 (53 kHz, from the array)
+                 |                                          |
+ photodiode --pd-+-[photoreceptor]--vpix--[integrator]--sum--[ota + SC CMFB]--out--+--[comparator]--d--+
+                   log NMOS, PMOS SF   (vneg)   ^ vmid (vpos), vcmi                 |  StrongARM, SR   |
+                                                ^ bottom plates                     |                  |
+                                                +------[fbsw]<----------------------|------------------+
+                                                       vrefp, vrefn                 |
+ coefgen (array) --coef, sclk, strobes--> [decim_pixel: AND, full adder, 20-bit accumulator] <--d--+--> code
+```
+
+## Results
+
+All figures below come from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's
+models. They were made by one `signoff run signoff/pixel.toml`, the run that CI makes, on
+RESULTS_DATE; the typical-corner CPU figures come from `signoff sim signoff/pixel.toml pixel --corner tt
+--samples 0`.
+
+RESULTS_TABLE
+
+The rows that are not met yet, and every part of the specification not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## Set-up and use
+
+The project needs the tools of the `chip` machine image: ngspice 45, Icarus Verilog, Yosys with
+`read_slang`, Python 3 with pytest, and `signoff`, the project's sign-off tool. On a fresh machine two
+commands do all the set-up and running:
+
+| Command | What it does |
+|---|---|
+| `make typ` | Builds the decimator's co-simulation model and runs the whole pixel at the typical corner (about 6 minutes). |
+| `make test` | Builds everything from source, runs the measurement scripts' tests and then `signoff run signoff/pixel.toml` whole, and prints `signoff/pending`. |
+
+`.ci/run` installs what the checks use and calls `make test`. `make corners` runs every bench at every
+corner with the mismatch samples, and `make build` only builds.
+
+`signoff` judges what the project has built. Its last line is the verdict. Only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI accepts it
+while the specification is not fully built. Any other verdict fails CI.
+
+## Pixel ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `pd` | analog | Photodiode cathode (n-well). The photocurrent flows out of it. |
+| `vlog` | supply | Drain and gate of the log load. It carries the photocurrent, which the power figure excludes. |
+| `vmid` | reference | Middle of the modulator's window, sampled on the positive side. |
+| `vrefp`, `vrefn` | reference | The DAC's levels, vmid ± ΔVR/2. |
+| `vcmi` | reference | Top-plate common mode of the sampling capacitors in phi1. |
+| `vocm` | reference | OTA output common mode and comparator input common mode. |
+| `ib` | bias | 20 nA sunk by the column's mirror. Every bias in the pixel is derived from it. |
+| `phi1`, `phi2` | clock | Non-overlapping phases at 53 kHz. |
+| `d` | output | The modulator's bit, valid from phi1's rising edge for a whole cycle. |
+| `vdd`, `vss` | supply | Analog supply, 1.62 to 1.98 V. |
+
+## Voltage plan
+
+The photoreceptor was swept from 10 pA to 1 uA at all five corners with the OTA's own bias (`pr_dc`), and
+`vlog`, `vmid` and ΔVR were set so that `vpix` stays at least 50 mV inside the window and at or below
+1.47 V everywhere. The sweep (schematic, `signoff sim signoff/pixel.toml pr_dc --corner C`, vlog = 0.73 V):
+
+| Corner | 10 pA | 100 pA | 1 nA | 10 nA | 100 nA | 1 uA | Margin (mV) | Headroom (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 1.379 | 1.318 | 1.253 | 1.187 | 1.117 | 1.039 | 156 | 421 |
+| ss_cold (1.62 V, 0 C) | 1.390 | 1.333 | 1.274 | 1.214 | 1.149 | 1.077 | 145 | 230 |
+| ff_hot (1.98 V, 70 C) | 1.345 | 1.291 | 1.220 | 1.145 | 1.067 | 0.980 | 145 | 635 |
+| fs_hot (1.62 V, 70 C) | 1.280 | 1.226 | 1.155 | 1.080 | 1.001 | 0.914 | 79 | 340 |
+| sf_cold (1.62 V, 0 C) | 1.456 | 1.399 | 1.340 | 1.279 | 1.215 | 1.143 | 79 | 164 |
+
+The columns give `vpix` in volts. The margin is the least distance from `vpix` to either window edge, and
+the headroom is what is left across the follower's current source (vdd − vpix). At 70 C the photodiode's
+dark current adds to 10 pA, so the first decade is only 54 mV there. Before the choice, a sweep of
+`vlog` (0.72, 0.74 and 0.76 V) showed that each 10 mV of `vlog` moves every point by about 8 mV, and
+that the envelope is 0.54 V wide, which leaves 80 mV a side inside a 0.7 V window.
+
+The highest `vpix` is at sf_cold and the lowest at fs_hot. We chose the values below. They are in
+`benches/refs.inc`, which every testbench includes, and every reference reaches the pixel through 1 kohm
+and 1 pF.
+
+| Net | Value | Reason |
+|---|---|---|
+| `vlog` | 0.73 V | Puts the highest `vpix` (sf_cold, 10 pA) at 1.456 V, under 1.47 V. |
+| `vmid` | 1.185 V | Centre of the corner envelope, 0.914 to 1.456 V. |
+| ΔVR | 0.35 V | Window 0.835 to 1.535 V, so the envelope sits 79 mV and 79 mV inside it. |
+| `vcmi` | 0.45 V | Summing nodes at 0.31 to 0.59 V in phi2, inside the PMOS pair's range at 1.62 V. |
+| `vocm` | 0.90 V | OTA output and comparator input common mode. |
+
+## Blocks
+
+| Cell | Design |
+|---|---|
+| `photoreceptor` | NMOS log load (W/L = 10) in weak inversion up to 1 uA, PMOS source follower with its body on its source, and a 20 nA current source copied from the OTA's bias unit. About 63 mV a decade at 27 C. |
+| `integrator` | Cs = 2 and Ci = 6 units of 10 fF `cap_mim_m3_1` a side, 16 separate instances. Bottom-plate sampling: the top plates open before the bottom plates, from delayed phases made inside the cell. |
+| `ota` | Folded cascode with an lvt PMOS input pair (10 um² each), 120 nA in all, switched-capacitor common-mode feedback, every bias from `ib`; it exports `vbp`. |
+| `comparator` | StrongARM latch with a long, weak tail so that it always regenerates, buffered into a NOR SR latch that holds `q` for the cycle. A supply ramp leaves `q` low. |
+| `fbsw` | The one-bit DAC: in phi2 the bottom plates go to (vrefp, vrefn) when `d` is 1 and to (vrefn, vrefp) when it is 0. |
+| `decim_pixel` | AND gate, one-bit full adder, carry flip-flop and a 20-bit circulating accumulator; the frame strobe copies it to `code`. |
+| `coefgen` | Sample counter, `osr_sel` registered per frame, serial coefficient c[k] = floor(k(N−1−k)/2^s) stepped without a multiplier, frame strobe. |
+
+The polarity is fixed so that the transistors and the model count the same bit. `vpix` drives the negative
+side and `vmid` the positive side, so the input is u = vmid − vpix, which rises with light. The
+capacitor that samples `vpos` moves its top plate to `sum_n`, so the differential output moves by
+(Cs/Ci)(u − ΔVR(2d − 1)) each cycle, `d` is 1 when that output is positive, and the decimator adds c[k]
+when `d` is 1. Codes therefore rise with photocurrent. The comparator uses a NOR SR latch behind
+inverters rather than the plan's NAND latch, because the NAND latch's state-dependent load gave a
+millivolt-level hysteresis (see `doc/failures.rst`).
+
+## Testbenches
+
+| Bench | What it shows |
+|---|---|
+| `pixel` | Whole pixel with the photodiode model and the co-simulated decimator: one lead-in frame, then six OSR 256 frames at 10 pA to 1 uA, one decade a frame. Prints each frame's code and density of ones and the smallest rise. |
+| `pr_dc` | Photoreceptor with the OTA's bias: window margin and the follower's headroom. |
+| `ota_ac` | OTA in its real feedback network in the phi1 and the phi2 configuration at both window ends: DC gain, differential and common-mode phase margin (Tian's double injection), and the operating point. |
+| `integ_step` | The modulator's largest steps at both window ends: settling to 0.1 %. |
+| `startup` | Supply ramp with every capacitor discharged, 128 cycles: end-of-phi2 common mode, and a check that the loop is alive. |
+| `power` | Analog power at 1 nA, averaged over 32 whole cycles. `ib` is drawn from the pixel's own vdd through its diode, so I(vdd) includes it once. |
+
+The photodiode is a bench model made of the kit's `sky130_fd_pr__photodiode` (10 x 10 um), which
+brings junction capacitance and a dark current that rises with temperature.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One `.subckt` a file for the five leaves, and the parents `modulator` and `pixel` with the estimated wire loads. |
+| `rtl/` | The decimator's logic. |
+| `benches/` | ngspice testbenches, the `d_cosim` wrapper and the measurement scripts. |
+| `signoff/` | `pixel.toml`, the locked `pixel.limits.toml` and `pending`. |
+| `doc/` | The design review and the design failures. |
+| `tests/` | pytest tests of the measurement scripts, with their inputs in `tests/cases/`. |
