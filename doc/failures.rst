@@ -68,5 +68,6 @@ Co-simulation time reversal
    Icarus Shim VPI``. The wrapper spread each sample's 32 serial cycles over the whole modulator cycle,
    so Icarus was stepped at nearly every analog time point, and when ngspice rejected a step behind one
    of them Icarus could not go back. Fix: the serial cycles run as a 320 ns burst 5 us into phi2, where
-   the integrator has settled and ngspice takes long steps. The burst changes no code, because ``d``
-   changes only at phi1's rise.
+   the integrator has settled and ngspice takes long steps. The burst samples the same ``d``, because
+   ``d`` changes only at phi1's rise. At tt the codes moved by 96 LSB at most, as any change of the
+   analog time points moves them.
