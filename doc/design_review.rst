@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
-cases through it by hand and reported only faults they could show. A second reading of the plan found
-three more cases (11 to 13 below). Each finding is listed with the test or run that now covers it, or with
-the part that will carry that test once it is built.
+The plan was reviewed before any design work in three independent passes, which worked concrete cases
+through it by hand and simulated nothing. A second reading of the plan found three more cases (11 to 13
+below). Each finding is listed with the test or run that now covers it, or with the part that will carry
+that test once it is built. The runs named here are those of ``make test``, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,9 @@ the part that will carry that test once it is built.
      - ``startup`` reports 128 cycles unless the last common-mode sample is within 50 mV of ``vocm``
        and ``d`` toggles at least twice in the last 16 cycles with a mid-window input.
      - ``startup`` at every corner, with the project's rows ``startup_cm`` and ``startup_toggles``. A
-       run with the bias current removed read 128 cycles and one toggle.
+       development run of the deck at tt on the schematic, with the bias current removed, read 128
+       cycles and one toggle. That variant is not kept, and a planted fault of this kind is still to
+       come.
    * - 13
      - moderate
      - Phase margin was measured in phi2 only, while the loop's unity-gain frequency is higher in phi1.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while the first transistor-level pixel was designed, with its cause and fix. All of them
-were seen in ngspice on the schematic.
+were seen in ngspice on the schematic, most in development decks that are not kept, and the figures after
+each fix come from the project's benches where one exists.
 
 Integrator polarity
    The first pairing put the top plate of the capacitor that samples ``vpos`` on ``sum_p``. With Ci

@@ -25,12 +25,58 @@ ngspice through `d_cosim`, so the code is computed during the transistor-level r
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's
-models. They were made by one `signoff run signoff/pixel.toml`, the run that CI makes, on
-RESULTS_DATE; the typical-corner CPU figures come from `signoff sim signoff/pixel.toml pixel --corner tt
---samples 0`.
+Every figure below comes from the schematic, because no block is drawn yet. All of them were made by
+one run of `make test` (which runs `signoff run signoff/pixel.toml`, as CI does) in a clean clone, with
+ngspice 45 and the kit's models. Each row is the worst over the corners it is judged at (tt, ss_cold,
+ff_hot, fs_hot and sf_cold, or tt alone where marked).
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| Whole pixel, typical: smallest OSR 256 code rise per decade, 10 pA to 1 uA | at least 1 LSB | 14 789 LSB | tt only |
+| Whole pixel, every corner | at least 1 LSB | 13 029 LSB | sf_cold |
+| Whole pixel, 8 fixed-seed mismatch samples at tt | at least 1 LSB | 15 355 LSB | sample 2 |
+| OTA DC differential gain | at least 60 dB | 68.4 dB | fs_hot |
+| Differential loop phase margin, phi1 and phi2, both window ends | at least 60 deg | 81.4 deg | ff_hot |
+| Common-mode loop phase margin | at least 45 deg | 82.1 deg | ss_cold |
+| Integrator settling to 0.1 % of its largest step | at most 4 us | 1.90 us | fs_hot |
+| Start-up, cycles until the output common mode stays within 10 mV | at most 64 | 11 | ff_hot |
+| Analog power at 1 nA (stretch 0.7 uW) | at most 1.2 uW | 0.277 uW | tt only |
+| Model peak SNR at OSR 1024 and 256, model against transistors | 61 dB, 48 dB, 1.5 % | not measured | model not built |
+| Decimator bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | not built |
+
+The project adds rows of its own for the faults found when the plan was reviewed (`doc/design_review.rst`).
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| `vpix` inside the window, 10 pA to 1 uA | at least 50 mV | 79.2 mV | fs_hot |
+| Headroom of the follower's current source | at least 150 mV | 164 mV | sf_cold |
+| OTA output common mode against `vocm` at the loop-break operating point | at most 20 mV | 1.9 mV | fs_hot |
+| Start-up: last output common mode against `vocm` | within 50 mV | 37.5 mV | ff_hot |
+| Start-up: changes of `d` in the last 16 cycles | at least 2 | 8 | ff_hot |
+
+The whole-pixel codes of the same run, one frame a decade (frame 0 is the lead-in frame at 10 pA and is
+not judged), are below. Full scale at OSR 256 is 172 608.
+
+| Corner | 10 pA | 100 pA | 1 nA | 10 nA | 100 nA | 1 uA |
+|---|---|---|---|---|---|---|
+| tt | 38 038 | 52 827 | 69 285 | 85 766 | 103 222 | 122 624 |
+| ss_cold | 34 029 | 49 322 | 64 029 | 78 984 | 95 415 | 112 928 |
+| ff_hot | 45 805 | 59 976 | 77 667 | 96 062 | 115 858 | 137 726 |
+| fs_hot | 61 737 | 76 267 | 93 649 | 112 708 | 132 338 | 153 546 |
+| sf_cold | 19 942 | 32 971 | 47 324 | 62 999 | 78 903 | 96 364 |
+
+No frame is at 0 or at full scale, so nothing overloads. The offset between corners is the
+photoreceptor's, which off-chip correction removes and the specification does not gate.
+
+![Photoreceptor output against photocurrent at every corner, with the modulator's window](doc/vpix_sweep.png)
+![Whole-pixel OSR 256 codes against photocurrent, corners and mismatch samples](doc/pixel_codes.png)
+
+The plots are drawn by `doc/plots.py` from the same run's logs (`python3 doc/plots.py
+build/signoff/pixel`).
+
+The pixel bench cost 278 s of ngspice analysis time for its 1792 cycles at tt (0.155 s a cycle) and 280 443
+time points, run alone by `signoff sim signoff/pixel.toml pixel --corner tt --samples 0`. The whole
+`make test` took about 9 minutes on 8 cores.
 
 The rows that are not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -43,7 +89,7 @@ commands do all the set-up and running:
 
 | Command | What it does |
 |---|---|
-| `make typ` | Builds the decimator's co-simulation model and runs the whole pixel at the typical corner (about 6 minutes). |
+| `make typ` | Builds the decimator's co-simulation model and runs the whole pixel at the typical corner (about 5 minutes). |
 | `make test` | Builds everything from source, runs the measurement scripts' tests and then `signoff run signoff/pixel.toml` whole, and prints `signoff/pending`. |
 
 `.ci/run` installs what the checks use and calls `make test`. `make corners` runs every bench at every
