@@ -41,6 +41,15 @@ def codes(run):
     return [int(row[1]) for row in rows[1:7]]
 
 
+def save(figure, axis, ylabel, title, path):
+    axis.set_xlabel("photocurrent (A)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pixel"
     vmid, dvr = read_refs()
@@ -50,12 +59,7 @@ def main():
         axis.semilogx(CURRENTS, sweep(os.path.join(out, "spec/pr_dc", corner)), marker="o", label=corner)
     for edge in (vmid - dvr, vmid + dvr):
         axis.axhline(edge, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("photocurrent (A)")
-    axis.set_ylabel("vpix (V)")
-    axis.set_title("Photoreceptor output and modulator window (schematic)", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig("doc/vpix_sweep.png")
+    save(figure, axis, "vpix (V)", "Photoreceptor output and modulator window (schematic)", "doc/vpix_sweep.png")
 
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
     pixel = os.path.join(out, "spec/pixel")
@@ -65,12 +69,8 @@ def main():
                       color="grey" if sample else None, linewidth=0.6 if sample else 1.2,
                       label=None if sample else run)
     axis.set_ylim(0, FULL_SCALE)
-    axis.set_xlabel("photocurrent (A)")
-    axis.set_ylabel("OSR 256 code (LSB)")
-    axis.set_title("Whole pixel, schematic: corners, and tt mismatch (grey)", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig("doc/pixel_codes.png")
+    save(figure, axis, "OSR 256 code (LSB)", "Whole pixel, schematic: corners, and tt mismatch (grey)",
+         "doc/pixel_codes.png")
 
 
 if __name__ == "__main__":
