@@ -54,7 +54,7 @@ The project adds rows of its own for the faults found when the plan was reviewed
 | Start-up: last output common mode against `vocm` | within 50 mV | 37.5 mV | ff_hot |
 | Start-up: changes of `d` in the last 16 cycles | at least 2 | 8 | ff_hot |
 
-The whole-pixel codes of the same run, one frame a decade (frame 0 is the lead-in frame at 10 pA and is
+The whole-pixel codes of the same run, one frame a decade (frame 0 is a lead-in frame at 10 pA and is
 not judged), are below. Full scale at OSR 256 is 172 608.
 
 | Corner | 10 pA | 100 pA | 1 nA | 10 nA | 100 nA | 1 uA |
@@ -130,9 +130,10 @@ The photoreceptor was swept from 10 pA to 1 uA at all five corners with the OTA'
 
 The columns give `vpix` in volts. The margin is the least distance from `vpix` to either window edge, and
 the headroom is what is left across the follower's current source (vdd − vpix). At 70 C the photodiode's
-dark current adds to 10 pA, so the first decade is only 54 mV there. Before the choice, a sweep of
-`vlog` (0.72, 0.74 and 0.76 V) showed that each 10 mV of `vlog` moves every point by about 8 mV, and
-that the envelope is 0.54 V wide, which leaves 80 mV a side inside a 0.7 V window.
+dark current adds to 10 pA, so the first decade is only 54 mV there. Before the choice, a development
+sweep of the same deck at `vlog` = 0.72, 0.74 and 0.76 V (schematic, not kept) showed that each 10 mV of
+`vlog` moves every point by about 8 mV, and that the envelope is 0.54 V wide, which leaves 80 mV a side
+inside a 0.7 V window.
 
 The highest `vpix` is at sf_cold and the lowest at fs_hot. We chose the values below. They are in
 `benches/refs.inc`, which every testbench includes, and every reference reaches the pixel through 1 kohm
@@ -150,7 +151,7 @@ and 1 pF.
 
 | Cell | Design |
 |---|---|
-| `photoreceptor` | NMOS log load (W/L = 10) in weak inversion up to 1 uA, PMOS source follower with its body on its source, and a 20 nA current source copied from the OTA's bias unit. About 63 mV a decade at 27 C. |
+| `photoreceptor` | NMOS log load (W/L = 10) in weak inversion up to 1 uA, PMOS source follower with its body on its source, and a 20 nA current source copied from the OTA's bias unit. About 63 mV a decade at 27 C (`pr_dc`, tt, schematic). |
 | `integrator` | Cs = 2 and Ci = 6 units of 10 fF `cap_mim_m3_1` a side, 16 separate instances. Bottom-plate sampling: the top plates open before the bottom plates, from delayed phases made inside the cell. |
 | `ota` | Folded cascode with an lvt PMOS input pair (10 um² each), 120 nA in all, switched-capacitor common-mode feedback, every bias from `ib`; it exports `vbp`. |
 | `comparator` | StrongARM latch with a long, weak tail so that it always regenerates, buffered into a NOR SR latch that holds `q` for the cycle. A supply ramp leaves `q` low. |
