@@ -35,9 +35,9 @@ rtl-check:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the whole pixel at the typical corner
+# the whole pixel at the typical corner, without the mismatch samples
 typ: cosim
-	$(SIGNOFF) sim $(CONFIG) pixel --corner tt
+	$(SIGNOFF) sim $(CONFIG) pixel --corner tt --samples 0
 
 # every bench at every corner, with the mismatch samples
 corners: cosim

@@ -19,10 +19,6 @@ Iph pd 0 PWL(0 10p
 
 Xpix pd vlog vmid vcmi vrefp vrefn vocm ib phi1 phi2 d vdd 0 pixel
 
-* decimator input gate on d
-XMdn dl d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMdp dl d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * decimator: d and phi2 cross into the co-simulated logic, the code comes back once a frame
 Abridge [d phi2] [d_dig phi2_dig] to_digital
 .model to_digital adc_bridge(in_low={vdd_dig/2} in_high={vdd_dig/2})

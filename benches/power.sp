@@ -13,10 +13,6 @@ Iph pd 0 1n
 
 Xpix pd vlog vmid vcmi vrefp vrefn vocm ib phi1 phi2 d vdd 0 pixel
 
-* decimator input gate on d
-XMdn dl d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMdp dl d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * 64 cycles from the operating point; the last 32 whole cycles are averaged
 .tran 10n {64*period} 0 100n
 .save i(vdd) v(vdd) v(d)

@@ -2,7 +2,7 @@
 .subckt photoreceptor pd vlog vpix vbp vdd vss
 
 * log load
-* W/L = 10 keeps 1 uA in weak to moderate inversion, so pd falls 63 to 77 mV a decade
+* W/L = 10 keeps 1 uA in weak to moderate inversion, so pd falls 61 to 78 mV a decade at tt
 XMlog vlog vlog pd vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
 
