@@ -35,7 +35,7 @@ that test once it is built. The runs named here are those of ``make test``, on t
      - The d_cosim wrapper makes the serial clock inside Icarus from phi2. Only ``d`` and phi2 cross
        in, the code crosses out once a frame.
      - ``signoff sim signoff/pixel.toml pixel --corner tt --samples 0`` on an otherwise idle machine:
-       278 s of ngspice analysis time for 1792 cycles (0.155 s a cycle) and 280 443 time points, on
+       249 s of ngspice analysis time for 1792 cycles (0.139 s a cycle) and 281 137 time points, on
        the schematic. The bench's ``minutes`` (25) allows for the 13 pixel runs of a full sign-off
        sharing 8 cores. The run with the core extracted comes with the drawn core.
    * - 4

@@ -61,7 +61,7 @@ Pixel bench over its CPU budget
    than twice the budget of 0.18 s. About 210 time points a cycle are spent on the four clock edges,
    where the blocks' own clock inverters switch, and the trapezoidal steps there are limited by reltol,
    not by trtol. Fix: KLU, device bypass, reltol = 3e-3 and 5 us steps in the flat phases, in the pixel
-   deck only. The run now costs 0.155 s a cycle, and its codes moved by 837 LSB at most against the
+   deck only. The run now costs 0.14 to 0.16 s a cycle at tt, and its codes moved by 837 LSB at most against the
    default tolerance.
 
 Co-simulation time reversal

@@ -32,9 +32,9 @@ ff_hot, fs_hot and sf_cold, or tt alone where marked).
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| Whole pixel, typical: smallest OSR 256 code rise per decade, 10 pA to 1 uA | at least 1 LSB | 14 789 LSB | tt only |
-| Whole pixel, every corner | at least 1 LSB | 13 029 LSB | sf_cold |
-| Whole pixel, 8 fixed-seed mismatch samples at tt | at least 1 LSB | 15 355 LSB | sample 2 |
+| Whole pixel, typical: smallest OSR 256 code rise per decade, 10 pA to 1 uA | at least 1 LSB | 14 943 LSB | tt only |
+| Whole pixel, every corner | at least 1 LSB | 12 891 LSB | sf_cold |
+| Whole pixel, 8 fixed-seed mismatch samples at tt | at least 1 LSB | 14 629 LSB | sample 8 |
 | OTA DC differential gain | at least 60 dB | 68.4 dB | fs_hot |
 | Differential loop phase margin, phi1 and phi2, both window ends | at least 60 deg | 81.4 deg | ff_hot |
 | Common-mode loop phase margin | at least 45 deg | 82.1 deg | ss_cold |
@@ -59,11 +59,11 @@ not judged), are below. Full scale at OSR 256 is 172 608.
 
 | Corner | 10 pA | 100 pA | 1 nA | 10 nA | 100 nA | 1 uA |
 |---|---|---|---|---|---|---|
-| tt | 38 038 | 52 827 | 69 285 | 85 766 | 103 222 | 122 624 |
-| ss_cold | 34 029 | 49 322 | 64 029 | 78 984 | 95 415 | 112 928 |
-| ff_hot | 45 805 | 59 976 | 77 667 | 96 062 | 115 858 | 137 726 |
-| fs_hot | 61 737 | 76 267 | 93 649 | 112 708 | 132 338 | 153 546 |
-| sf_cold | 19 942 | 32 971 | 47 324 | 62 999 | 78 903 | 96 364 |
+| tt | 38 048 | 52 991 | 69 473 | 85 979 | 103 250 | 122 740 |
+| ss_cold | 34 521 | 49 359 | 64 140 | 78 951 | 95 448 | 113 033 |
+| ff_hot | 45 726 | 59 898 | 77 608 | 95 892 | 115 810 | 137 850 |
+| fs_hot | 61 827 | 76 205 | 93 637 | 112 464 | 132 164 | 153 558 |
+| sf_cold | 20 027 | 32 918 | 47 406 | 62 982 | 78 814 | 96 417 |
 
 No frame is at 0 or at full scale, so nothing overloads. The offset between corners is the
 photoreceptor's, which off-chip correction removes and the specification does not gate.
@@ -74,9 +74,9 @@ photoreceptor's, which off-chip correction removes and the specification does no
 The plots are drawn by `doc/plots.py` from the same run's logs (`python3 doc/plots.py
 build/signoff/pixel`).
 
-The pixel bench cost 278 s of ngspice analysis time for its 1792 cycles at tt (0.155 s a cycle) and 280 443
+The pixel bench cost 249 s of ngspice analysis time for its 1792 cycles at tt (0.139 s a cycle) and 281 137
 time points, run alone by `signoff sim signoff/pixel.toml pixel --corner tt --samples 0`. The whole
-`make test` took about 9 minutes on 8 cores.
+`make test` took 8 minutes on 8 cores.
 
 The rows that are not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
