@@ -41,10 +41,10 @@ Vpix pix_src 0 PWL(0 {vmid-dvr/4}
 Rpix pix_src vpix 1k
 Cpix vpix 0 1p
 
-Xmod vpix vpos vcmi vrefp vrefn vocm ib vbp phi1 phi2 d vdd 0 modulator
+Xmod vpix vpos vcmi vrefp vrefn vocm ib phi1 phi2 d vdd 0 modulator
 
-* loads: photoreceptor current source on vbp, decimator gate on d
-XMvbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loads: photoreceptor current source on ib, decimator gate on d
+XMib vdd ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdn d_load d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdp d_load d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -41,11 +41,11 @@ Rd d_s d 1k
 * the loop
 Xint pix mid cmi bp_p bp_n isum_p isum_n out_p out_n phi1 phi2 vdd 0 integrator
 Xfb d phi2 refp refn bp_p bp_n vdd 0 fbsw
-Xota fsum_p fsum_n out_p out_n ocm ib vbp phi1 phi2 vdd 0 ota
+Xota fsum_p fsum_n out_p out_n ocm ib phi1 phi2 vdd 0 ota
 Xcmp out_p out_n phi1 q qb vdd 0 comparator
 
-* photoreceptor current source on vbp
-XMpr pr_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* photoreceptor current source on ib
+XMpr pr_drain ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vpr pr_drain 0 {vmid}
 
 * wire loads as estimated in the modulator
@@ -76,7 +76,7 @@ Lsum_n isum_n hold_n 1e9
 Bsum_p hold_p 0 v = v(cmi) + (v(mid) - v(pix))/2 - (v(out_p) - v(out_n) - out_end)/2
 Bsum_n hold_n 0 v = v(cmi) + (v(mid) - v(pix))/2 + (v(out_p) - v(out_n) - out_end)/2
 Lcmfb xota.cmfb hold_cmfb 1e9
-Bcmfb hold_cmfb 0 v = (v(out_p) + v(out_n))/2 + v(vbp) - v(ocm)
+Bcmfb hold_cmfb 0 v = (v(out_p) + v(out_n))/2 + v(ib) - v(ocm)
 
 .ends loop_fixture
 

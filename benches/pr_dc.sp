@@ -24,14 +24,14 @@ Ib ib 0 {ibias}
 * OTA in its phi1 state, inputs at vcmi, for its bias network
 Vphi1 phi1 0 {vdd_dig}
 Vphi2 phi2 0 0
-Xota vcmi vcmi outp outn vocm ib vbp phi1 phi2 vdd 0 ota
+Xota vcmi vcmi outp outn vocm ib phi1 phi2 vdd 0 ota
 
 * photodiode, photocurrent and the photoreceptor
 Xpdio pd 0 photodiode
 * photocurrent, swept on a log scale by the decade control
 Vdecade decade 0 -9
 Bph pd 0 I = pow(10, v(decade))
-Xpr pd vlog vpix vbp vdd 0 photoreceptor
+Xpr pd vlog vpix ib vdd 0 photoreceptor
 
 .control
 dc vdecade -11 -6 0.25
@@ -46,7 +46,7 @@ meas dc vpix_1n find v(vpix) at=-9
 meas dc vpix_10n find v(vpix) at=-8
 meas dc vpix_100n find v(vpix) at=-7
 meas dc vpix_1u find v(vpix) at=-6
-let vbp_v = v(vbp)[0]
+let vbp_v = v(ib)[0]
 print vbp_v
 let margin_mv = 1000 * inside_low
 if inside_high < inside_low

@@ -1,21 +1,20 @@
 * folded-cascode OTA, PMOS input, switched-capacitor common-mode feedback
-.subckt ota sum_p sum_n out_p out_n vocm ib vbp phi1 phi2 vdd vss
+.subckt ota sum_p sum_n out_p out_n vocm ib phi1 phi2 vdd vss
 
 * bias unit, 20 nA from ib, weak inversion
+* Its gate is the PMOS bias of the whole pixel, which the photoreceptor copies too.
 XMu ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ib and vbp are one net: the poly link only keeps them two ports
-XRu ib vbp sky130_fd_pr__res_generic_po w=0.5 l=1
 
 * NMOS bias, one unit copy into two stacked diodes
-XMb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb vbnc ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wide, so the cascodes' sources (the folding nodes) sit about 0.1 V under vbn
 XMbc vbnc vbnc vbn vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS unit, 20 nA; the sinks are two copies each, since a wider sink runs at another threshold
 XMbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail, two units for 40 nA
-XMt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, lvt for tail headroom at 0.625 V input, 10 um2 each for flicker
 * The well sits on vdd: body effect holds the pair's source above the folding nodes
@@ -33,9 +32,9 @@ XMsn2 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd
 XMcnp out_p vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMcnn out_n vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* PMOS cascodes on vbp: the lvt threshold leaves the top sources 0.39 to 0.55 V
-XMcpp out_p vbp top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcpn out_n vbp top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS cascodes on the bias gate: the lvt threshold leaves the top sources 0.39 to 0.55 V
+XMcpp out_p ib top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcpn out_n ib top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * top sources, unit size, gates on the common-mode feedback node
 XMpp top_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,13 +47,13 @@ XI2n phi2_b phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 XI2p phi2_b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * sense capacitors, one 10 fF unit a side
-XCcp out_p cmfb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCcn out_n cmfb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCcp out_p cmfb sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCcn out_n cmfb sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
-* refresh capacitors: across sense in phi1, charged to vocm - vbp in phi2
+* refresh capacitors: across sense in phi1, charged to vocm minus the bias gate in phi2
 * Both plates see equal voltages on either side of every open switch, so leakage stays small.
-XCrp rp_out rp_gate sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCrn rn_out rn_gate sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCrp rp_out rp_gate sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCrn rn_out rn_gate sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 * refresh switches, minimum transmission gates
 XS1pn rp_out phi1 out_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -63,8 +62,8 @@ XS2pn rp_gate phi1 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 a
 XS2pp rp_gate phi1_b cmfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS3pn rp_out phi2 vocm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS3pp rp_out phi2_b vocm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS4pn rp_gate phi2 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS4pp rp_gate phi2_b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4pn rp_gate phi2 ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4pp rp_gate phi2_b ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 XS1nn rn_out phi1 out_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1np rn_out phi1_b out_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -72,7 +71,7 @@ XS2nn rn_gate phi1 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 a
 XS2np rn_gate phi1_b cmfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS3nn rn_out phi2 vocm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS3np rn_out phi2_b vocm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS4nn rn_gate phi2 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS4np rn_gate phi2_b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4nn rn_gate phi2 ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4np rn_gate phi2_b ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends ota
