@@ -12,17 +12,21 @@ file mkdir build/layout
 cd build/layout
 source $root/layout/draw.tcl
 
+# each cell keeps its generated devices in a folder of its own
 set failed 0
 foreach cell $cells {
+    file mkdir $cell
+    cd $cell
     if {[catch {
         source $root/layout/$cell.tcl
         draw_$cell
         save $cell
-        gds write $cell.gds
+        gds write ../$cell.gds
     } message]} {
         puts stderr "core.tcl: $cell: $message\n$::errorInfo"
         set failed 1
     }
+    cd ..
 }
 if {$failed} {
     exit 1
