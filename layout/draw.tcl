@@ -16,6 +16,9 @@ namespace eval core {
     variable order {}
     variable last_kind ""
     variable sides
+    variable current
+    variable ports
+    variable extent
 }
 
 proc core::grid {value} {
@@ -62,6 +65,8 @@ proc core::begin {name} {
     variable above
     variable last_kind
     variable sides
+    variable current
+    set current $name
     array unset pads
     array unset sides
     array unset tracks
@@ -263,6 +268,12 @@ proc core::route {} {
         }
         set tracks($net) [lindex $ends 0]
     }
+
+    # what the cell covers, pins included
+    variable current
+    variable extent
+    set extent($current) [list -0.6 [expr {min($below, $lower + $pitch - 0.2)}] \
+        [expr {max($cursor, $join_x)}] [expr {max($above, $upper - $pitch + 0.2)}]]
 }
 
 # Which channel a pin is wired to, and from which metal
@@ -345,7 +356,10 @@ proc core::extend_track {track_y left x} {
 # parent can reach every port from a channel on the left
 proc core::pin {net} {
     variable tracks
+    variable ports
+    variable current
     lassign $tracks($net) track_y left right
+    set ports($current,$net) $track_y
     paint_box metal3 -0.6 [expr {$track_y - 0.2}] $left [expr {$track_y + 0.2}]
     box values [grid -0.6] [grid [expr {$track_y - 0.2}]] [grid -0.2] [grid [expr {$track_y + 0.2}]]
     label $net c metal3
@@ -356,6 +370,47 @@ proc core::finish {name} {
     variable order
     route
     set order {}
-    select top cell
-    puts "$name: [box size]"
+}
+
+# Place a drawn cell in the parent with the bottom of its extent at y, and return its top
+proc core::leaf {cell instance y} {
+    variable extent
+    variable offsets
+    lassign $extent($cell) ex1 ey1 ex2 ey2
+    set shift [expr {$y - $ey1}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 [grid $shift]
+    identify $instance
+    set offsets($instance) [list $cell $shift]
+    return [expr {$ey2 + $shift}]
+}
+
+# One metal2 line a net in a channel left of the placed cells, taking each listed port
+# (instance.port) off the end of its metal3 track; the first line is nearest the cells.
+proc core::column {x net args} {
+    variable ports
+    variable offsets
+    variable tracks
+    set ys {}
+    foreach pin $args {
+        lassign [split $pin .] instance port
+        lassign $offsets($instance) cell y
+        set track_y [expr {$ports($cell,$port) + $y}]
+        paint_box metal3 $x [expr {$track_y - 0.2}] -0.6 [expr {$track_y + 0.2}]
+        via2 $x $track_y
+        lappend ys $track_y
+    }
+    set bottom [tcl::mathfunc::min {*}$ys]
+    set top [tcl::mathfunc::max {*}$ys]
+    paint_box metal2 [expr {$x - 0.15}] [expr {$bottom - 0.4}] [expr {$x + 0.15}] $top
+    set tracks($net) [list $bottom $x]
+}
+
+# A port of the parent on the bottom end of its channel line
+proc core::column_pin {net} {
+    variable tracks
+    lassign $tracks($net) bottom x
+    box values [grid [expr {$x - 0.15}]] [grid [expr {$bottom - 0.4}]] [grid [expr {$x + 0.15}]] [grid [expr {$bottom - 0.1}]]
+    label $net c metal2
+    port make
 }
