@@ -4,14 +4,19 @@ IVERILOG ?= iverilog
 YOSYS    ?= yosys
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+MAGIC    ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 RTL      := $(wildcard rtl/*.sv)
 RTL_TOPS := coefgen decim_pixel
 CONFIG   := signoff/pixel.toml
+CORE     := signoff/core.toml
+CONFIGS  := $(CONFIG) $(CORE)
 
-.PHONY: build cosim rtl-check pytest typ corners signoff test clean
+.PHONY: build cosim rtl-check gds layout pytest typ corners signoff plots test clean
 
-build: cosim rtl-check
+build: cosim rtl-check gds
 
 # d_cosim model of the decimator for the pixel testbench
 cosim: build/decim_cosim.vvp
@@ -31,6 +36,18 @@ rtl-check:
 	done
 	$(IVERILOG) -g2012 -Wall -o build/rtl_check.vvp $(RTL)
 
+# the modulator core's layout, drawn by Magic into build/layout
+gds: build/layout/modulator.gds
+
+build/layout/modulator.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# the core's DRC, LVS, extraction and its own benches
+layout: gds
+	$(SIGNOFF) run $(CORE)
+
 # measurement scripts
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -43,15 +60,24 @@ typ: cosim
 corners: cosim
 	$(SIGNOFF) run $(CONFIG) --only spec
 
-# the sign-off: passes on SIGNOFF PASS or SIGNOFF OPEN, with the open rows printed
+# the sign-off of every configuration: passes on SIGNOFF PASS or SIGNOFF OPEN, with the open rows printed
 signoff: build
 	@mkdir -p build
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	@echo "---- signoff/pending"
-	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is not PASS or OPEN"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/signoff.$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config | tee $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: sign-off verdict is not PASS or OPEN"; status=1; }; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+# datasheet plots and the layout picture from the last sign-off run
+plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -c 'import klayout.lay' 2>/dev/null || $(PYTHON) -m pip install -q klayout
+	$(PYTHON) doc/plots.py build/signoff/pixel
+	$(PYTHON) doc/core_layout.py build/layout/modulator.gds doc/core_layout.png
 
 test: build pytest signoff
 
 clean:
-	rm -rf build/decim_cosim.vvp build/rtl_check.vvp $(RTL_TOPS:%=build/synth_%.log) build/signoff.log
+	rm -rf build/decim_cosim.vvp build/rtl_check.vvp $(RTL_TOPS:%=build/synth_%.log) build/signoff.*.log build/layout
