@@ -13,7 +13,7 @@ LARGE = 0.5            # a step counts as largest if it is at least half the big
 OUT_P, OUT_N = "v(xmod.out_p)", "v(xmod.out_n)"
 SUM_P, SUM_N = "v(xmod.sum_p)", "v(xmod.sum_n)"
 PHI2, VPIX, VPOS = "v(phi2)", "v(vpix)", "v(vpos)"
-TAIL, VDD = "v(xmod.xota.tail)", "v(vdd)"
+TAIL, VDD = "ota_tail", "v(vdd)"
 
 
 def settle_time(time, diff, start, end):

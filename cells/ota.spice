@@ -9,12 +9,16 @@ XMu ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 XMb vbnc ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wide, so the cascodes' sources (the folding nodes) sit about 0.1 V under vbn
 XMbc vbnc vbnc vbn vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* NMOS unit, 20 nA; the sinks are two copies each, since a wider sink runs at another threshold
+* NMOS unit, 20 nA; the sinks are copies of it, since a wider sink runs at another threshold
 XMbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, two units for 40 nA
+* tail, four units for 80 nA
+* The drawn core's wiring loads each output with about 60 fF, three times the first estimate,
+* so the pair and the output branches run at twice the bias unit to settle in time.
 XMt1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMt2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt4 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, lvt for tail headroom at 0.625 V input, 10 um2 each for flicker
 * The well sits on vdd: body effect holds the pair's source above the folding nodes
@@ -22,11 +26,15 @@ XMt2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XMip fold_n sum_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XMin fold_p sum_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
-* NMOS sinks, 40 nA each
+* NMOS sinks, 80 nA each, four copies of the diode
 XMsp1 fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsp2 fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp3 fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp4 fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsn1 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsn2 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsn3 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsn4 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascodes, narrow to keep the folding nodes low for the input pair at 0.275 V
 XMcnp out_p vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -36,9 +44,13 @@ XMcnn out_n vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.15 as=0.
 XMcpp out_p ib top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcpn out_n ib top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* top sources, unit size, gates on the common-mode feedback node
-XMpp top_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpn top_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* top sources, two unit copies a side, gates on the common-mode feedback node
+* The feedback settles with cmfb at the bias gate, so each side must carry its 40 nA branch
+* current there. With one unit a side the output common mode sat 39 mV under vocm.
+XMpp1 top_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpp2 top_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpn1 top_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpn2 top_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * clock complements
 XI1n phi1_b phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -72,3 +72,45 @@ Co-simulation time reversal
    the integrator has settled and ngspice takes long steps. The burst samples the same ``d``, because
    ``d`` changes only at phi1's rise. At tt the codes moved by 96 LSB at most, as any change of the
    analog time points moves them.
+
+The drawn core
+--------------
+
+These were met while the modulator core was drawn in Magic and extracted. Figures come from
+``signoff sim`` runs at tt on the extracted cells unless a corner is named.
+
+Summing nodes loaded by the first integrator drawing
+   The first integrator layout put about 41 fF of wiring on each summing node, and the modulator's
+   settling step took 4.25 us with only the integrator extracted. Part of it came from ``sum_p`` and
+   ``sum_n`` on neighbouring channel tracks, whose coupling counts twice in a differential step. Fix:
+   each summing node's track now runs between its own top-plate net and the output that its Ci
+   returns to, and the shields between the lanes in the array's centre gap were dropped. That left
+   about 21 fF a node, and the step settled in 2.44 us.
+
+OTA output common mode pumped by a clock riser
+   In the first OTA layout the common-mode feedback node's joining riser ran beside ``phi1_b``'s,
+   with 4.2 fF to ``phi1_b`` against 0.55 fF to ``phi1``. The unequal coupling moved charge onto
+   ``cmfb`` every cycle, the output common mode sat at 0.56 V instead of 0.9 V at the end of phi2,
+   and the settling step took 4.9 to 5.6 us. ``ota_ac`` could not see it, because it holds ``cmfb``
+   at its ideal value through an inductor. Fix: the nets are declared so that ``cmfb``'s riser sits
+   between those of ``ib`` and ``vdd``, which leaves under 0.1 fF of imbalance. Only the transient
+   benches (``integ_step``, ``startup``) show such a fault, so they run on every drawn OTA.
+
+Settling missed on the whole drawn core
+   With all four cells drawn and the modulator extracted flat, the settling step took 4.53 us at
+   tt, over the 4 us limit. The wiring puts about 60 fF on each OTA output and 37 fF on each summing
+   node, against the 4 fF and 2 fF that the schematic estimated, so the loop's unity-gain frequency
+   fell to about half. A schematic with those loads added reproduced the miss (4.22 us). Fix: the
+   OTA's tail and sinks were doubled (80 nA tail, 40 nA in each output branch), which gave 2.29 us on
+   that schematic and 2.33 us on the extracted core. The analog power rises by about 0.14 uW.
+
+Output common mode off after the bias was doubled
+   With the branches at 40 nA, the top sources were still one bias unit each. The switched-capacitor
+   feedback settles with ``cmfb`` at the bias gate, where one unit carries only 20 nA, so the output
+   common mode sat 39 mV under ``vocm`` (``ota_ac``) and 117 mV under it after start-up, and the
+   ``ota_ocm`` and ``startup`` rows were missed. Fix: two unit copies for each top source.
+
+Settling script lost the tail probe
+   On the extracted modulator signoff names the OTA's inner net ``xota_tail`` rather than
+   ``xota.tail``, so the column that ``settle.py`` looked for was missing and the bench gave no value.
+   Fix: the deck writes the tail voltage under a name of its own, ``ota_tail``.
