@@ -12,7 +12,7 @@ RTL      := $(wildcard rtl/*.sv)
 RTL_TOPS := coefgen decim_pixel
 CONFIG   := signoff/pixel.toml
 CORE     := signoff/core.toml
-CONFIGS  := $(CONFIG) $(CORE)
+CONFIGS  := $(CONFIG) $(CORE) signoff/crossing.toml
 
 .PHONY: build cosim rtl-check gds layout pytest typ corners signoff plots test clean
 

@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any design work in three independent passes, which worked concrete cases
 through it by hand and simulated nothing. A second reading of the plan found three more cases (11 to 13
-below). Each finding is listed with the test or run that now covers it, or with the part that will carry
-that test once it is built. The runs named here are those of ``make test``, on the schematic.
+below). A second review, of the drawn core, the model and the planted faults, found cases 14 to 18. Those
+of the drawn core (14 and 17) are entered here, and those of the model (15, 16 and 18) come with the model.
+Each finding is listed with the test or run that now covers it, or with the part that will carry that test
+once it is built. The runs named here are those of ``make test``, which simulates the core as extracted from
+its layout.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +89,11 @@ that test once it is built. The runs named here are those of ``make test``, on t
      - layout
      - The core's leaves are drawn as separate cells, so the wires joining them would get no DRC, LVS
        or extraction and would lose their estimated loads.
-     - The layout script will also place and wire the leaves as ``modulator``, checked and extracted in
-       its own configuration, and until then the wire loads stay in the parent.
-     - The drawn core (not built yet) carries it; the rule is in its pending row.
+     - ``layout/core.tcl`` also places and wires the leaves as ``modulator``, which is listed with its
+       layout in both configurations. Its flat extraction carries the leaves and the wires between
+       them, and its schematic has no estimated loads left.
+     - ``signoff/core.toml`` runs DRC, LVS and extraction of ``modulator`` with the leaves, and every
+       pixel-level bench of ``signoff/pixel.toml`` simulates that extraction.
    * - 12
      - serious
      - A start-up that leaves the output common mode at a rail still reads a figure of about one cycle.
@@ -105,3 +110,18 @@ that test once it is built. The runs named here are those of ``make test``, on t
        common mode.
      - ``ota_ac`` at every corner prints ``pm_deg`` and ``cm_pm_deg`` for all four configurations,
        and the locked rows judge the worst.
+   * - 14
+     - serious
+     - Once a cell is drawn the benches simulate its extraction, so a bench fault planted in its
+       schematic alone is not seen, and one planted in ``core.tcl`` alone breaks LVS and voids the run.
+     - The bench fault swaps the comparator's inputs in ``cells/comparator.spice`` and in
+       ``layout/comparator.tcl`` together, rebuilt with ``make gds``, so LVS still matches and the
+       loop turns into positive feedback.
+     - ``fault_bench`` in ``signoff/pixel.toml``, caught by the row ``startup_toggles`` in CI.
+   * - 17
+     - serious
+     - Faults written as in case 14 would end CI in SIGNOFF FAIL on the faults check, so the landing
+       would be refused.
+     - Both planted faults of the drawn core are written so that a rebuilt copy fails one named check
+       (``startup_toggles`` for the bench fault, ``lvs`` for the layout fault).
+     - ``.ci/run`` on a clean clone, which must end in SIGNOFF OPEN or PASS for both configurations.
