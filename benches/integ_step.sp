@@ -32,12 +32,13 @@ Iib ib 0 {ibias}
 
 * Input: sixteen cycles at u = dvr/4 while the common mode settles, then twelve cycles at
 * each window end in turn. Every change of end makes one step of 2 dvr Cs/Ci, taken with the
-* summing nodes still near the other end's common mode. Changes fall in phi2, so the next phi1
-* samples a settled input.
+* summing nodes still near the other end's common mode. Changes fall in the gap after phi2, so
+* the next phi1 samples a settled input. A change inside phi2 couples into the DAC's nodes through
+* the wiring and would be read as the transfer's own settling.
 Vpix pix_src 0 PWL(0 {vmid-dvr/4}
-+ {15*period+14u} {vmid-dvr/4} {15*period+14.01u} {vmid+dvr}
-+ {27*period+14u} {vmid+dvr} {27*period+14.01u} {vmid-dvr}
-+ {39*period+14u} {vmid-dvr} {39*period+14.01u} {vmid+dvr})
++ {15*period+18.95u} {vmid-dvr/4} {15*period+18.96u} {vmid+dvr}
++ {27*period+18.95u} {vmid+dvr} {27*period+18.96u} {vmid-dvr}
++ {39*period+18.95u} {vmid-dvr} {39*period+18.96u} {vmid+dvr})
 Rpix pix_src vpix 1k
 Cpix vpix 0 1p
 

@@ -19,6 +19,7 @@ namespace eval core {
     variable current
     variable ports
     variable extent
+    variable partners
 }
 
 proc core::grid {value} {
@@ -66,7 +67,9 @@ proc core::begin {name} {
     variable last_kind
     variable sides
     variable current
+    variable partners
     set current $name
+    array unset partners
     array unset pads
     array unset sides
     array unset tracks
@@ -209,9 +212,16 @@ proc core::save_device {def} {
 }
 
 # Record a net's pins, each as instance.terminal, in the order the tracks are to be stacked.
+# With -with PARTNER first, the net shares the partner's lower track, end to end, so two mirrored
+# nets see the same neighbours.
 proc core::net {net args} {
     variable drops
     variable order
+    variable partners
+    if {[lindex $args 0] eq "-with"} {
+        set partners($net) [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
     lappend order $net
     set drops($net) $args
 }
@@ -225,6 +235,7 @@ proc core::route {} {
     variable below
     variable above
     variable tracks
+    variable partners
 
     set pitch 0.8
     set lower [expr {$below - 1.6}]
@@ -247,6 +258,16 @@ proc core::route {} {
         }
 
         set ends {}
+        if {[info exists partners($net)]} {
+            set partner $partners($net)
+            lassign $tracks($partner) track_y left right
+            set xs [lmap pin $down {lindex $pin 0}]
+            if {[llength $up] || [tcl::mathfunc::min {*}$xs] < $right + 1.0 && [tcl::mathfunc::max {*}$xs] > $left - 1.0} {
+                error "$net can't share a track with $partner"
+            }
+            set tracks($net) [draw_track $net $track_y $down]
+            continue
+        }
         if {[llength $down]} {
             set track_y $lower
             set lower [expr {$lower - $pitch}]
@@ -287,6 +308,15 @@ proc core::side {name terminal} {
         top {return up_m4}
         bot {return down_m4}
         default {return down_m1}
+    }
+}
+
+# Wire diffusion or ring pins up to the gate channel. Only for long devices, whose contacts sit
+# far enough from the gate's via.
+proc core::lift {args} {
+    variable sides
+    foreach pin $args {
+        set sides([string map {. ,} $pin]) up_m1
     }
 }
 

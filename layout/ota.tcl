@@ -1,7 +1,5 @@
 # ota: folded cascode with switched-capacitor common-mode feedback
 
-namespace eval ota {}
-
 proc draw_ota {} {
     core::begin ota
 
@@ -64,7 +62,7 @@ proc draw_ota {} {
 
     # Bias pins go up with their gates, so vbn and vbnc need no lower track joined across the
     # row. The wells go up too, for a vdd track between the clocks and the rest.
-    ota::lift XMbn.d XMbc.s XMbc.d XMb.s \
+    core::lift XMbn.d XMbc.s XMbc.d XMb.s \
         XMu.b XMb.b XMt1.b XMt2.b XMt3.b XMt4.b XMip1.b XMin1.b XMin2.b XMip2.b XMcpp.b XMcpn.b \
         XMpp1.b XMpp2.b XMpn1.b XMpn2.b
 
@@ -119,13 +117,5 @@ proc draw_ota {} {
 
     foreach net {sum_p sum_n out_p out_n vocm ib phi1 phi2 vdd vss} {
         core::pin $net
-    }
-}
-
-# Wire diffusion or ring pins up to the gate channel. Only for long devices, whose contacts
-# sit far enough from the gate's via.
-proc ota::lift {args} {
-    foreach pin $args {
-        set core::sides([string map {. ,} $pin]) up_m1
     }
 }
