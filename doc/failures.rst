@@ -114,3 +114,24 @@ Settling script lost the tail probe
    On the extracted modulator signoff names the OTA's inner net ``xota_tail`` rather than
    ``xota.tail``, so the column that ``settle.py`` looked for was missing and the bench gave no value.
    Fix: the deck writes the tail voltage under a name of its own, ``ota_tail``.
+
+Settling step read off an input step
+   With the drawn core, ``integ_step`` read 5.06 us at sf_cold. The bench changed its input 4.4 us into
+   a phi2, and the 0.7 V step reached the DAC's nodes through about 7 fF of wiring between ``vneg`` and
+   ``bp_p``, so the output left its band again long after the transfer had settled. The photoreceptor
+   never moves that fast. Fix: the input changes in the gap after phi2, which the next phi1 samples,
+   and the same corner now reads 2.35 us.
+
+Drawn comparator off by millivolts
+   On the first comparator layout ``cmp_check`` decided every -1 mV input high, at every corner, and
+   even -8 mV at tt. The wiring loaded one side of the StrongARM more than the other: ``clk`` coupled
+   3.1 fF to ``inn`` and 0.16 fF to ``inp``, the drain nodes carried 3.6 and 4.4 fF, and ``set`` ran
+   beside ``outp`` only. A run with every wiring capacitor removed decided correctly, and so did one
+   with every capacitor made mirror-symmetric. Second layout: the inputs on either side of ``clk``
+   with equal length, and the two drain nodes on one shared track between ``vss`` and ``vdd``, which
+   gave 3.0 and 3.1 fF from ``clk``, 4.72 and 4.78 fF on the drains, and 24.84 and 24.80 fF in all on
+   the outputs. It resolves +-2 mV at tt but still decides -1 mV high. A third order, with ``set`` and
+   ``reset`` moved outermost, put ``q`` beside ``outp`` instead (6.5 fF) and did no better, so the
+   second layout was kept. The linear stack of tracks can't give ``outn`` and ``outp`` mirror-image
+   neighbours, so the row ``cmp_errors`` stays open with this figure. The loop shapes the comparator's
+   offset, and the integrator moves 0.23 V a step, so 1 to 2 mV only shifts the integrator's swing.
