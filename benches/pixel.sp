@@ -25,6 +25,12 @@ Abridge [d phi2] [d_dig phi2_dig] to_digital
 Adecim [d_dig phi2_dig] [c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] decim
 .model decim d_cosim simulation="ivlng" sim_args=["$ROOT/build/decim_cosim.vvp"]
 
+* Breakpoints just before and after the decimator's serial burst, 5 us into each phi2. Icarus can't
+* step back, so a rejected analog step that ends inside the burst voids the run. From a breakpoint
+* ngspice restarts with short steps, which it rarely rejects.
+Vburst burst 0 PULSE(0 1 14.5u 10n 10n 600n 18.87u)
+Rburst burst 0 1meg
+
 * The run is budgeted at 0.18 s of CPU a cycle. KLU and device bypass cut the cost of each time
 * point, and reltol = 3e-3 with 5 us steps in the flat phases trims a quarter of the points. Against
 * a run at the default tolerance the codes at tt moved by 837 LSB at most (0.5 % of full scale), about

@@ -128,10 +128,15 @@ Drawn comparator off by millivolts
    3.1 fF to ``inn`` and 0.16 fF to ``inp``, the drain nodes carried 3.6 and 4.4 fF, and ``set`` ran
    beside ``outp`` only. A run with every wiring capacitor removed decided correctly, and so did one
    with every capacitor made mirror-symmetric. Second layout: the inputs on either side of ``clk``
-   with equal length, and the two drain nodes on one shared track between ``vss`` and ``vdd``, which
-   gave 3.0 and 3.1 fF from ``clk``, 4.72 and 4.78 fF on the drains, and 24.84 and 24.80 fF in all on
-   the outputs. It resolves +-2 mV at tt but still decides -1 mV high. A third order, with ``set`` and
-   ``reset`` moved outermost, put ``q`` beside ``outp`` instead (6.5 fF) and did no better, so the
-   second layout was kept. The linear stack of tracks can't give ``outn`` and ``outp`` mirror-image
-   neighbours, so the row ``cmp_errors`` stays open with this figure. The loop shapes the comparator's
-   offset, and the integrator moves 0.23 V a step, so 1 to 2 mV only shifts the integrator's swing.
+   with equal length, and the two drain nodes on one shared track between ``vss`` and ``vdd`` (4.72
+   and 4.78 fF). It resolved +-2 mV at tt but not +-1 mV, and it put 6 fF of clock on the OTA's
+   outputs, which raised their common mode after start-up to 59 mV over ``vocm`` at ff_hot, so the
+   ``startup`` and ``startup_cm`` rows were missed there. Third layout, the one kept: the clocked
+   devices are contacted at the bottom, so ``clk`` runs below the row beside ``vss``, 0.05 fF from
+   the inputs. It resolves +-1 mV at tt, ff_hot and fs_hot, and the start-up at ff_hot settles in 13
+   cycles with 28 mV of common mode. A fourth order, with ``set`` and ``reset`` placed mirror-wise
+   around the outputs, lost tt again and was dropped. At ss_cold and sf_cold the kept layout still
+   decides -1 mV high, because ``outp`` keeps 6.5 fF to ``set`` and ``outn`` 4.6 fF to ``vdd`` that
+   the linear stack of tracks can't mirror, so the row ``cmp_errors`` stays open there. The loop shapes
+   the comparator's offset, and the integrator moves 0.23 V a step, so a millivolt or two only shifts
+   the integrator's swing.

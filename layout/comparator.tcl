@@ -6,17 +6,17 @@ proc draw_comparator {} {
     # left buffer, then the StrongARM mirrored about the tail
     core::mos XBnn nfet_01v8 0.42 0.5
     core::mos XBnp pfet_01v8 0.42 0.5
-    core::mos XMrdn pfet_01v8 0.42 0.5
-    core::mos XMrn pfet_01v8 0.42 0.5
+    core::mos XMrdn pfet_01v8 0.42 0.5 bottom
+    core::mos XMrn pfet_01v8 0.42 0.5 bottom
     core::mos XMun pfet_01v8 0.42 0.5
     core::mos XMln nfet_01v8 0.42 0.5
     core::mos XMip nfet_01v8 0.42 0.15
-    core::mos XMt nfet_01v8 0.42 8
+    core::mos XMt nfet_01v8 0.42 8 bottom
     core::mos XMin nfet_01v8 0.42 0.15
     core::mos XMlp nfet_01v8 0.42 0.5
     core::mos XMup pfet_01v8 0.42 0.5
-    core::mos XMrp pfet_01v8 0.42 0.5
-    core::mos XMrdp pfet_01v8 0.42 0.5
+    core::mos XMrp pfet_01v8 0.42 0.5 bottom
+    core::mos XMrdp pfet_01v8 0.42 0.5 bottom
     core::mos XBpp pfet_01v8 0.42 0.5
     core::mos XBpn nfet_01v8 0.42 0.5
 
@@ -30,8 +30,10 @@ proc draw_comparator {} {
     core::mos XSp1 pfet_01v8 0.42 0.5
     core::mos XSp2 pfet_01v8 0.42 0.5
 
-    # The latch is only as good as its balance: each inner node and its mirror share a track, or
-    # sit on either side of the clock, so both see the same neighbours.
+    # The latch is only as good as its balance: each inner node and its mirror share a track or
+    # sit side by side. The clock's gates are contacted at the bottom, so the clock runs below the
+    # row, away from the inputs, which are the OTA's high-impedance outputs.
+    core::net clk XMt.g XMrn.g XMrp.g XMrdn.g XMrdp.g
     core::net vss XMt.s XBnn.s XBpn.s XQn1.s XQn2.s XSn1.s XSn2.s \
         XBnn.b XMln.b XMip.b XMt.b XMin.b XMlp.b XBpn.b XQn1.b XQn2.b XSn1.b XSn2.b
     core::net drain_p XMip.d XMln.s XMrdn.d
@@ -41,7 +43,6 @@ proc draw_comparator {} {
     core::net tail XMt.d XMip.s XMin.s
     core::net outn XMln.d XMun.d XMrn.d XMlp.g XMup.g XBnn.g XBnp.g
     core::net inp XMip.g
-    core::net clk XMt.g XMrn.g XMrp.g XMrdn.g XMrdp.g
     core::net inn XMin.g
     core::net outp XMlp.d XMup.d XMrp.d XMln.g XMun.g XBpn.g XBpp.g
 

@@ -90,7 +90,7 @@ proc core::begin {name} {
 # Pads of a generated device, in its own coordinates. A transistor's are on metal1: s and d
 # are the diffusion contacts left and right of the gate, g the top poly contact and b the guard
 # ring's left side. A capacitor's are on metal4: top over the plate, bot the strip at its right.
-proc core::device_pads {def kind} {
+proc core::device_pads {def kind {gate top}} {
     set file [open $def.mag]
     set section ""
     set rects {}
@@ -134,7 +134,7 @@ proc core::device_pads {def kind} {
         return $result
     }
 
-    # the leftmost is the ring, the highest the gate, then source and drain
+    # the leftmost is the ring, the highest (or lowest) the gate, then source and drain
     set sorted [lsort -real -index 0 [lmap group $groups {
         lassign $group x1 y1 x2 y2
         list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $group
@@ -142,20 +142,27 @@ proc core::device_pads {def kind} {
     set ring [lindex $sorted 0]
     dict set result b [lindex $ring 2]
     set inner [lrange $sorted 1 end]
-    set gate [lindex [lsort -real -index 1 $inner] end]
-    dict set result g [lindex $gate 2]
-    set diffusion [lsearch -all -inline -not -exact $inner $gate]
+    set by_height [lsort -real -index 1 $inner]
+    set gate_group [lindex $by_height [expr {$gate eq "top" ? "end" : 0}]]
+    dict set result g [lindex $gate_group 2]
+    set diffusion [lsearch -all -inline -not -exact $inner $gate_group]
     dict set result s [lindex $diffusion 0 2]
     dict set result d [lindex $diffusion end 2]
     return $result
 }
 
 # Generate a transistor and place it next in the row, left to right
-proc core::mos {name type w l} {
+# A gate contact drawn at the bottom (gate bottom) is wired down with the device's other pins.
+proc core::mos {name type w l {gate top}} {
+    variable sides
     box values 0 0 0 0
+    set top [expr {$gate eq "top"}]
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 m 1 \
-        topc 1 botc 0 viagl 100
-    place $name [string index $type 0] {s d g b}
+        topc $top botc [expr {!$top}] viagl 100
+    place $name [string index $type 0] {s d g b} $gate
+    if {!$top} {
+        set sides($name,g) down_gate
+    }
 }
 
 # Generate one MIM capacitor and place it next in the row. Its top plate is pin top and its
@@ -169,7 +176,7 @@ proc core::mim {name w l} {
 # Move a generated instance into the row and record its pins. Wells of one kind abut and
 # merge, an n-well keeps 1.3 um from a p-type ring, and a capacitor keeps 1.6 um from anything,
 # because the MIM layer must keep 1.34 um from unrelated metal3.
-proc core::place {name kind terminals} {
+proc core::place {name kind terminals {gate top}} {
     variable pads
     variable cursor
     variable below
@@ -183,7 +190,7 @@ proc core::place {name kind terminals} {
 
     set def [instance list celldef $name]
     save_device $def
-    set info [device_pads $def $kind]
+    set info [device_pads $def $kind $gate]
     lassign [dict get $info extent] ex1 ey1 ex2 ey2
 
     # the extent starts at the cursor, centred on y = 0
@@ -253,6 +260,7 @@ proc core::route {} {
                 up_m1 {lappend up [list $x $y x]}
                 up_m4 {lappend up [list $x $y m4]}
                 down_m4 {lappend down [list $x $y m4]}
+                down_gate {lappend down [list $x $y x]}
                 default {lappend down [list $x $y y]}
             }
         }
