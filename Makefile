@@ -53,11 +53,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the whole pixel at the typical corner, without the mismatch samples
-typ: cosim
+typ: cosim gds
 	$(SIGNOFF) sim $(CONFIG) pixel --corner tt --samples 0
 
 # every bench at every corner, with the mismatch samples
-corners: cosim
+corners: cosim gds
 	$(SIGNOFF) run $(CONFIG) --only spec
 
 # the sign-off of every configuration: passes on SIGNOFF PASS or SIGNOFF OPEN, with the open rows printed

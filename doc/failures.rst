@@ -123,20 +123,19 @@ Settling step read off an input step
    and the same corner now reads 2.35 us.
 
 Drawn comparator off by millivolts
-   On the first comparator layout ``cmp_check`` decided every -1 mV input high, at every corner, and
-   even -8 mV at tt. The wiring loaded one side of the StrongARM more than the other: ``clk`` coupled
-   3.1 fF to ``inn`` and 0.16 fF to ``inp``, the drain nodes carried 3.6 and 4.4 fF, and ``set`` ran
-   beside ``outp`` only. A run with every wiring capacitor removed decided correctly, and so did one
-   with every capacitor made mirror-symmetric. Second layout: the inputs on either side of ``clk``
-   with equal length, and the two drain nodes on one shared track between ``vss`` and ``vdd`` (4.72
-   and 4.78 fF). It resolved +-2 mV at tt but not +-1 mV, and it put 6 fF of clock on the OTA's
-   outputs, which raised their common mode after start-up to 59 mV over ``vocm`` at ff_hot, so the
-   ``startup`` and ``startup_cm`` rows were missed there. Third layout, the one kept: the clocked
-   devices are contacted at the bottom, so ``clk`` runs below the row beside ``vss``, 0.05 fF from
-   the inputs. It resolves +-1 mV at tt, ff_hot and fs_hot, and the start-up at ff_hot settles in 13
-   cycles with 28 mV of common mode. A fourth order, with ``set`` and ``reset`` placed mirror-wise
-   around the outputs, lost tt again and was dropped. At ss_cold and sf_cold the kept layout still
-   decides -1 mV high, because ``outp`` keeps 6.5 fF to ``set`` and ``outn`` 4.6 fF to ``vdd`` that
-   the linear stack of tracks can't mirror, so the row ``cmp_errors`` stays open there. The loop shapes
-   the comparator's offset, and the integrator moves 0.23 V a step, so a millivolt or two only shifts
-   the integrator's swing.
+   On the drawn comparator ``cmp_check`` decides every -1 mV input high, at every corner, and even
+   -8 mV at tt. The wiring loads one side of the StrongARM more than the other: ``clk`` couples 3.1 fF
+   to ``inn`` and 0.16 fF to ``inp``, the drain nodes carry 3.6 and 4.4 fF, and ``set`` runs beside
+   ``outp`` only. A run with every wiring capacitor removed decided correctly, and so did one with
+   every capacitor made mirror-symmetric. Four other track orders were drawn and run, and none is kept:
+   the inputs on either side of ``clk`` with the drain nodes on one shared track resolved +-2 mV at tt
+   but put 6 fF of clock on the OTA's outputs, which raised their common mode after start-up to 59 mV
+   over ``vocm`` at ff_hot and missed the ``startup`` row there. With the clocked devices contacted at
+   the bottom, so that ``clk`` runs below the row, +-1 mV resolved at tt, ff_hot and fs_hot but not at
+   ss_cold and sf_cold, and the settling step at ff_hot took 4.71 us. Moving the inputs apart or
+   mirroring ``set`` and ``reset`` around the outputs lost tt again, and the settling step at ff_hot
+   still took 4.47 us. The settling margin at ff_hot is the binding one, because the output common
+   mode recovers slowly in phi2 and each layout change moves the difference between the outputs' loads,
+   so the first layout stays. The row ``cmp_errors`` stays open. The loop shapes the comparator's
+   offset, and the integrator moves 0.23 V a step, so an offset of this size only shifts the
+   integrator's swing.

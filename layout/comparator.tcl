@@ -6,17 +6,17 @@ proc draw_comparator {} {
     # left buffer, then the StrongARM mirrored about the tail
     core::mos XBnn nfet_01v8 0.42 0.5
     core::mos XBnp pfet_01v8 0.42 0.5
-    core::mos XMrdn pfet_01v8 0.42 0.5 bottom
-    core::mos XMrn pfet_01v8 0.42 0.5 bottom
+    core::mos XMrdn pfet_01v8 0.42 0.5
+    core::mos XMrn pfet_01v8 0.42 0.5
     core::mos XMun pfet_01v8 0.42 0.5
     core::mos XMln nfet_01v8 0.42 0.5
     core::mos XMip nfet_01v8 0.42 0.15
-    core::mos XMt nfet_01v8 0.42 8 bottom
+    core::mos XMt nfet_01v8 0.42 8
     core::mos XMin nfet_01v8 0.42 0.15
     core::mos XMlp nfet_01v8 0.42 0.5
     core::mos XMup pfet_01v8 0.42 0.5
-    core::mos XMrp pfet_01v8 0.42 0.5 bottom
-    core::mos XMrdp pfet_01v8 0.42 0.5 bottom
+    core::mos XMrp pfet_01v8 0.42 0.5
+    core::mos XMrdp pfet_01v8 0.42 0.5
     core::mos XBpp pfet_01v8 0.42 0.5
     core::mos XBpn nfet_01v8 0.42 0.5
 
@@ -30,21 +30,19 @@ proc draw_comparator {} {
     core::mos XSp1 pfet_01v8 0.42 0.5
     core::mos XSp2 pfet_01v8 0.42 0.5
 
-    # The latch is only as good as its balance: each inner node and its mirror share a track or
-    # sit side by side. The clock's gates are contacted at the bottom, so the clock runs below the
-    # row, away from the inputs, which are the OTA's high-impedance outputs.
-    core::net clk XMt.g XMrn.g XMrp.g XMrdn.g XMrdp.g
-    core::net vss XMt.s XBnn.s XBpn.s XQn1.s XQn2.s XSn1.s XSn2.s \
-        XBnn.b XMln.b XMip.b XMt.b XMin.b XMlp.b XBpn.b XQn1.b XQn2.b XSn1.b XSn2.b
-    core::net drain_p XMip.d XMln.s XMrdn.d
-    core::net drain_n -with drain_p XMin.d XMlp.s XMrdp.d
-    core::net vdd XMun.s XMup.s XMrn.s XMrp.s XMrdn.s XMrdp.s XBnp.s XBpp.s XQp1.s XSp1.s \
-        XBnp.b XMrdn.b XMrn.b XMun.b XMup.b XMrp.b XMrdp.b XBpp.b XQp1.b XQp2.b XSp1.b XSp2.b
+    # The latch's inner nodes come first, paired, so both sides see the same neighbours.
     core::net tail XMt.d XMip.s XMin.s
+    core::net drain_p XMip.d XMln.s XMrdn.d
+    core::net drain_n XMin.d XMlp.s XMrdp.d
     core::net outn XMln.d XMun.d XMrn.d XMlp.g XMup.g XBnn.g XBnp.g
+    core::net outp XMlp.d XMup.d XMrp.d XMln.g XMun.g XBpn.g XBpp.g
     core::net inp XMip.g
     core::net inn XMin.g
-    core::net outp XMlp.d XMup.d XMrp.d XMln.g XMun.g XBpn.g XBpp.g
+    core::net vss XMt.s XBnn.s XBpn.s XQn1.s XQn2.s XSn1.s XSn2.s \
+        XBnn.b XMln.b XMip.b XMt.b XMin.b XMlp.b XBpn.b XQn1.b XQn2.b XSn1.b XSn2.b
+    core::net vdd XMun.s XMup.s XMrn.s XMrp.s XMrdn.s XMrdp.s XBnp.s XBpp.s XQp1.s XSp1.s \
+        XBnp.b XMrdn.b XMrn.b XMun.b XMup.b XMrp.b XMrdp.b XBpp.b XQp1.b XQp2.b XSp1.b XSp2.b
+    core::net clk XMt.g XMrn.g XMrp.g XMrdn.g XMrdp.g
 
     # buffers and SR latch
     core::net set XBnn.d XBnp.d XSp1.g XSn1.g
@@ -55,11 +53,6 @@ proc draw_comparator {} {
     core::net qb_mid XSp1.d XSp2.s
 
     core::finish comparator
-
-    # inp's track runs on to inn's gate, so both inputs carry the same wire
-    lassign $core::tracks(inp) y left right
-    set end [lindex $core::tracks(inn) 2]
-    core::paint_box metal3 $right [expr {$y - 0.2}] $end [expr {$y + 0.2}]
     foreach net {inp inn clk q qb vdd vss} {
         core::pin $net
     }
