@@ -40,7 +40,9 @@ its layout.
      - ``signoff sim signoff/pixel.toml pixel --corner tt --samples 0`` on an otherwise idle machine:
        249 s of ngspice analysis time for 1792 cycles (0.139 s a cycle) and 281 137 time points, on
        the schematic. The bench's ``minutes`` (25) allows for the 13 pixel runs of a full sign-off
-       sharing 8 cores. The run with the core extracted comes with the drawn core.
+       sharing 8 cores. On the extracted core the same bench cost 937 s at tt (0.52 s a cycle,
+       372 349 time points) in a whole ``make test`` run with every core busy, over the budget, and
+       its ``minutes`` is now 45 (see the README's run time).
    * - 4
      - moderate
      - The model's polarity could differ from the transistors', so the agreement row fails by 71 % of

@@ -9,7 +9,9 @@ frames/s) and at OSR 1024 it is 19.3 ms (52 frames/s). The design follows *Digit
 Logarithmic Delta-Sigma Architecture* (Sensors, 2013), sections 2 and 3.1.
 
 Every analog block is hand-written SPICE on the kit's devices, and the decimator is synthesisable
-SystemVerilog for `sky130_fd_sc_hd`. In the whole-pixel testbench the decimator runs in Icarus inside
+SystemVerilog for `sky130_fd_sc_hd`. The modulator core (integrator, OTA, comparator and DAC switches) is
+drawn in Magic from the kit's device generators, and every bench simulates its extracted layout. The
+photoreceptor is still a schematic. In the whole-pixel testbench the decimator runs in Icarus inside
 ngspice through `d_cosim`, so the code is computed during the transistor-level run.
 
 ```
@@ -25,45 +27,65 @@ ngspice through `d_cosim`, so the code is computed during the transistor-level r
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet. All of them were made by
-one run of `make test` (which runs `signoff run signoff/pixel.toml`, as CI does) in a clean clone, with
-ngspice 45 and the kit's models. Each row is the worst over the corners it is judged at (tt, ss_cold,
-ff_hot, fs_hot and sf_cold, or tt alone where marked).
+Every figure in this section was made by one run of `make test` (what CI runs) in a clean clone of
+commit fa3a0a1, with an empty HOME and ngspice 45 on the kit's models. Each row is the worst over the
+corners it is judged at (tt, ss_cold, ff_hot, fs_hot and sf_cold, or tt alone where marked). The last column
+says where the figure comes from: "extracted" means the modulator core as extracted from its layout (flat,
+with the wires between the cells), and "extracted core, schematic photoreceptor" marks the benches that also
+hold the photoreceptor, which is not drawn yet. The OTA rows come from the drawn leaves with the channel
+that joins them added to the bench as capacitors taken from the extracted modulator.
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| Whole pixel, typical: smallest OSR 256 code rise per decade, 10 pA to 1 uA | at least 1 LSB | 14 943 LSB | tt only |
-| Whole pixel, every corner | at least 1 LSB | 12 891 LSB | sf_cold |
-| Whole pixel, 8 fixed-seed mismatch samples at tt | at least 1 LSB | 14 629 LSB | sample 8 |
-| OTA DC differential gain | at least 60 dB | 68.4 dB | fs_hot |
-| Differential loop phase margin, phi1 and phi2, both window ends | at least 60 deg | 81.4 deg | ff_hot |
-| Common-mode loop phase margin | at least 45 deg | 82.1 deg | ss_cold |
-| Integrator settling to 0.1 % of its largest step | at most 4 us | 1.90 us | fs_hot |
-| Start-up, cycles until the output common mode stays within 10 mV | at most 64 | 11 | ff_hot |
-| Analog power at 1 nA (stretch 0.7 uW) | at most 1.2 uW | 0.277 uW | tt only |
-| Model peak SNR at OSR 1024 and 256, model against transistors | 61 dB, 48 dB, 1.5 % | not measured | model not built |
-| Decimator bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | not built |
+| Row | Limit | Result | Worst at | From |
+|---|---|---|---|---|
+| Whole pixel, typical: smallest OSR 256 code rise per decade, 10 pA to 1 uA | at least 1 LSB | 16 232 LSB | tt only | extracted core, schematic photoreceptor |
+| Whole pixel, every corner | at least 1 LSB | 10 093 LSB | sf_cold | extracted core, schematic photoreceptor |
+| Whole pixel, 8 fixed-seed mismatch samples at tt | at least 1 LSB | 14 835 LSB | tt, sample 3 | extracted core, schematic photoreceptor |
+| OTA DC differential gain | at least 60 dB | 69.9 dB | fs_hot | extracted leaves |
+| Differential loop phase margin, phi1 and phi2, both window ends | at least 60 deg | 82.6 deg | fs_hot | extracted leaves |
+| Common-mode loop phase margin | at least 45 deg | 79.0 deg | ff_hot | extracted leaves |
+| Integrator settling to 0.1 % of its largest step | at most 4 us | 3.95 us | ff_hot | extracted |
+| Start-up, cycles until the output common mode stays within 10 mV | at most 64 | 15 cycles | sf_cold | extracted |
+| Analog power at 1 nA (stretch 0.7 uW) | at most 1.2 uW | 0.517 uW | tt only | extracted core, schematic photoreceptor |
+| Model peak SNR at OSR 1024 and 256, model against transistors | 61 dB, 48 dB, 1.5 % | not measured | | model not built |
+| Decimator bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | not built |
 
-The project adds rows of its own for the faults found when the plan was reviewed (`doc/design_review.rst`).
+The project adds rows of its own for the faults found when the plan was reviewed (`doc/design_review.rst`)
+and for the drawn core. The last two groups come from `signoff/core.toml` (each drawn cell alone) and
+`signoff/crossing.toml` (one crossing of the specification's ranges, see below).
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| `vpix` inside the window, 10 pA to 1 uA | at least 50 mV | 79.2 mV | fs_hot |
-| Headroom of the follower's current source | at least 150 mV | 164 mV | sf_cold |
-| OTA output common mode against `vocm` at the loop-break operating point | at most 20 mV | 1.9 mV | fs_hot |
-| Start-up: last output common mode against `vocm` | within 50 mV | 37.5 mV | ff_hot |
-| Start-up: changes of `d` in the last 16 cycles | at least 2 | 8 | ff_hot |
+| Row | Limit | Result | Worst at | From |
+|---|---|---|---|---|
+| `vpix` inside the window, 10 pA to 1 uA | at least 50 mV | 79.2 mV | fs_hot | schematic photoreceptor, extracted OTA bias |
+| Headroom of the follower's current source | at least 150 mV | 164.4 mV | sf_cold | schematic photoreceptor, extracted OTA bias |
+| OTA output common mode against `vocm` at the loop-break operating point | at most 20 mV | 2.3 mV | fs_hot | extracted leaves |
+| OTA DC gain, 8 fixed-seed mismatch samples at tt | at least 60 dB | 72.5 dB | tt, sample 3 | extracted leaves |
+| Differential phase margin, 8 fixed-seed mismatch samples at tt | at least 60 deg | 82.1 deg | tt, sample 5 | extracted leaves |
+| Start-up: last output common mode against `vocm` | within 50 mV | 43.8 mV | ff_hot | extracted |
+| Start-up: changes of `d` in the last 16 cycles | at least 2 | 11 toggles | tt | extracted |
+| Integrator alone: charge gain Cs/Ci, vpos side (open) | 0.3167 to 0.35 | 0.370 | ff_hot | extracted integrator |
+| Integrator alone: charge gain Cs/Ci, vneg side (open) | 0.3167 to 0.35 | 0.359 | ff_hot | extracted integrator |
+| OTA alone with its rated load: open-loop DC gain | at least 60 dB | 69.9 dB | fs_hot | extracted leaves |
+| Comparator alone: wrong decisions of 8 at ±1 mV (open) | at most 0 | 4 errors | tt | extracted comparator |
+| DAC alone: plates' distance from their references at the end of phi2 | at most 0.1 mV | 2 uV | sf_cold | extracted DAC |
+| Modulator alone: settling of its largest step | at most 4 us | 3.95 us | ff_hot | extracted |
+| Start-up at ff, 70 C, 1.98 V, passives high: cycles | at most 64 | 12 cycles | ff_hot_rchigh | extracted |
+| The same: last output common mode against `vocm` | within 50 mV | 34.6 mV | ff_hot_rchigh | extracted |
+| The same: changes of `d` in the last 16 cycles | at least 2 | 15 toggles | ff_hot_rchigh | extracted |
 
-The whole-pixel codes of the same run, one frame a decade (frame 0 is a lead-in frame at 10 pA and is
-not judged), are below. Full scale at OSR 256 is 172 608.
+The rows that are not met yet, and every part of the specification not built yet, are listed in
+`signoff/pending`, which CI prints. Of the rows above, the comparator's ±1 mV check and the integrator's
+charge gain are open there (see `doc/failures.rst`).
+
+The whole-pixel codes of the same run, one frame a decade (frame 0 is a lead-in frame at 10 pA and is not
+judged), are below (extracted core, schematic photoreceptor). Full scale at OSR 256 is 172 608.
 
 | Corner | 10 pA | 100 pA | 1 nA | 10 nA | 100 nA | 1 uA |
 |---|---|---|---|---|---|---|
-| tt | 38 048 | 52 991 | 69 473 | 85 979 | 103 250 | 122 740 |
-| ss_cold | 34 521 | 49 359 | 64 140 | 78 951 | 95 448 | 113 033 |
-| ff_hot | 45 726 | 59 898 | 77 608 | 95 892 | 115 810 | 137 850 |
-| fs_hot | 61 827 | 76 205 | 93 637 | 112 464 | 132 164 | 153 558 |
-| sf_cold | 20 027 | 32 918 | 47 406 | 62 982 | 78 814 | 96 417 |
+| tt | 40 496 | 56 783 | 73 015 | 89 399 | 106 661 | 125 482 |
+| ss_cold | 38 639 | 51 801 | 66 455 | 81 413 | 96 929 | 114 477 |
+| ff_hot | 50 079 | 63 456 | 81 392 | 100 599 | 120 356 | 142 340 |
+| fs_hot | 65 557 | 79 214 | 96 588 | 115 078 | 133 974 | 155 979 |
+| sf_cold | 26 063 | 36 156 | 50 514 | 65 498 | 80 823 | 98 574 |
 
 No frame is at 0 or at full scale, so nothing overloads. The offset between corners is the
 photoreceptor's, which off-chip correction removes and the specification does not gate.
@@ -71,29 +93,133 @@ photoreceptor's, which off-chip correction removes and the specification does no
 ![Photoreceptor output against photocurrent at every corner, with the modulator's window](doc/vpix_sweep.png)
 ![Whole-pixel OSR 256 codes against photocurrent, corners and mismatch samples](doc/pixel_codes.png)
 
-The plots are drawn by `doc/plots.py` from the same run's logs (`python3 doc/plots.py
-build/signoff/pixel`).
+The plots are drawn by `doc/plots.py` from the same run's logs (`make plots`).
 
-The pixel bench cost 249 s of ngspice analysis time for its 1792 cycles at tt (0.139 s a cycle) and 281 137
-time points, run alone by `signoff sim signoff/pixel.toml pixel --corner tt --samples 0`. The whole
-`make test` took 8 minutes on 8 cores.
+### Offset under mismatch
 
-The rows that are not met yet, and every part of the specification not built yet, are listed in
-`signoff/pending`, which CI prints.
+Offset is reported and does not gate. The eight fixed-seed mismatch samples of the pixel bench in the same
+run (extracted core, schematic photoreceptor) spread the codes as below, computed by
+`python3 benches/code_spread.py build/signoff/pixel/spec/pixel/tt_sample_*`. A decade is the mean code rise
+from one photocurrent decade to the next, 17 331 LSB.
+
+| Photocurrent | Mean code | Std (LSB) | Std (decades) |
+|---|---|---|---|
+| 10 pA | 37482.8 | 3477.8 | 0.2007 |
+| 100 pA | 55340.5 | 2788.2 | 0.1609 |
+| 1 nA | 71717.9 | 2746.5 | 0.1585 |
+| 10 nA | 88106.0 | 2706.1 | 0.1561 |
+| 100 nA | 105322.6 | 2778.1 | 0.1603 |
+| 1 uA | 124138.9 | 2789.4 | 0.1609 |
+
+The spread is mostly a fixed offset of each sample, about 12 mV at the input, which off-chip
+correction removes.
+
+### Run time
+
+In the same run the pixel bench on the extracted core cost 937 s of ngspice analysis time for its
+1792 cycles at tt (0.52 s a cycle) and 372 349 time points, with every core of the machine busy. That is over
+the plan's budget of 0.18 s a cycle (the schematic took 0.139 s), because the extraction adds about 700
+coupling capacitors, which makes each time point about three times dearer, and the breakpoints around the
+decimator's burst add about 16 % more points. The bench's `minutes` is 45. The whole `make test` took
+46 minutes on 8 cores, against the 30 minutes CI aims at.
+
+## The drawn core
+
+The modulator core is drawn by one Magic script, `layout/core.tcl`, from the kit's own parameterised
+devices (Magic's sky130 device generators). `make gds` runs it in batch and writes `build/layout/`, and
+`make layout` also runs the core's sign-off (`signoff/core.toml`): DRC in KLayout's deck and in Magic's
+full rules, LVS through Netgen, capacitance extraction, and one row on each cell alone.
+
+Each leaf is one row of generated transistors and capacitors, each transistor in its own guard ring. Gates
+are wired up to metal3 tracks above the row and sources, drains and bodies down to tracks below it, through
+metal2 risers. The procedures that do this are in `layout/draw.tcl`, and each cell's file lists its devices
+and its nets by hand. `modulator` stacks the four leaves and joins their ports in a metal2 channel on
+their left, so the wires between the leaves are drawn, checked and extracted with them.
+
+![The modulator core as drawn: integrator, OTA, comparator and DAC from top to bottom, with the joining channel on the left](doc/core_layout.png)
+
+Matching follows the plan:
+- Cs and Ci are identical 10 fF `cap_mim_m3_1` units in a 4 x 4 common-centroid array inside a ring of 20
+  dummy units with both plates on `vss`. Cs sits on the diagonals of the inner 2 x 2, and each side's Ci on
+  three point-symmetric pairs of the outer twelve places. The right half of the array and its wiring is the
+  mirror of the left half, so `sum_p` and `sum_n` carry the same wire.
+- The OTA's input pair is split into halves and interdigitated ABBA, its sinks are ABBA twice, and the
+  cascodes, top sources and CMFB capacitors sit side by side in mirror pairs.
+- The StrongARM is mirrored about its tail, its inputs run on either side of the clock with equal length,
+  and its two drain nodes share one track between `vss` and `vdd`.
+
+The sign-off of the core (`signoff/core.toml`, in the run of the Results section) finds no DRC error in either deck and an LVS
+match for every cell. Areas and the wiring capacitance that extraction adds (summed over every net):
+
+| Cell | Area (um²) | Wiring (fF) | DRC | LVS |
+|---|---|---|---|---|
+| `integrator` | 5 816 | 408 | 0 errors | match |
+| `ota` | 8 162 | 583 | 0 errors | match |
+| `comparator` | 1 711 | 151 | 0 errors | match |
+| `fbsw` | 1 546 | 182 | 0 errors | match |
+| `modulator` | 33 731 | 1 400 | 0 errors | match |
+
+The drawing style costs area. Every device sits in its own guard ring and every net has its own track, so
+the core is about 33 731 um² where the plan expected about 1000 um² for the core and 45 x 45 um for the
+whole pixel. A denser drawing, with shared diffusions and two rows a cell, is still to come, and the
+figures above would improve with it.
+
+The wiring is also much heavier than the schematic's estimates. Extraction puts about 39 and 40 fF on each
+summing node against the 2 fF estimate and 65 and 70 fF on each OTA output against 4 fF (extracted
+modulator, tt). This halved the loop's unity-gain frequency, and the first extracted core missed the
+settling row, so the OTA now runs its tail and output branches at twice the bias unit (see
+`doc/failures.rst`). The phase margin hardly moved: 82.3 deg at tt on the schematic with the estimated loads
+(`signoff sim signoff/pixel.toml ota_ac --corner tt` before the core was drawn) and 82.9 deg at tt on
+the drawn leaves in the run of the Results section. The summing nodes see less than 0.05 fF from any clock
+line.
+
+## Crossed corners
+
+The specification's ranges (1.62 to 1.98 V, 0 to 70 C) allow corners beyond the five locked ones. Each
+block's shortest bench was run once at eight of them on the schematic, outside CI, with
+`signoff run benches/crossings.toml -j 2` (any one can be repeated with
+`signoff sim benches/crossings.toml BENCH --corner CORNER`). The cells are the final schematics; the
+wiring is not in them, so this table checks the circuit's corners and not the layout's.
+
+| Corner | `pr_dc` margin, headroom (mV) | `ota_ac` gain (dB), PM, CM PM (deg) | `integ_step` (us) | `startup` cycles, CM (mV), toggles | `cmp_check` errors |
+|---|---|---|---|---|---|
+| ss, 70 C, 1.62 V | 143.2, 276.3 | 71.5, 80.6, 84.4 | 0.71 | 13, 18.7, 15 | 0 |
+| ff, 0 C, 1.98 V | 142.7, 587.7 | 75.1, 81.9, 84.1 | 0.63 | 13, 43.4, 15 | 0 |
+| ff, 70 C, 1.62 V | 145.0, 275.0 | 72.7, 81.2, 84.4 | 0.87 | 12, 30.6, 15 | 0 |
+| sf, 70 C, 1.62 V | 125.9, 210.9 | 72.9, 81.3, 84.4 | 0.71 | 13, 27.4, 15 | 0 |
+| sf, 70 C, 1.98 V | 125.4, 570.4 | 73.2, 81.1, 84.3 | 0.69 | 13, 43.4, 15 | 0 |
+| fs, 0 C, 1.62 V | 178.6, 293.6 | 70.8, 81.5, 84.5 | 1.05 | 13, 18.3, 15 | 0 |
+| ss, 0 C, 1.62 V, passives low | 144.9, 229.9 | 71.6, 81.5, 85.0 | 0.57 | 15, 21.4, 15 | 0 |
+| ff, 70 C, 1.98 V, passives high | 145.2, 634.6 | 74.8, 81.3, 83.4 | 0.79 | **123**, 27.9, 12 | 0 |
+
+Every row is met except the start-up at ff, 70 C, 1.98 V with resistors and capacitors high. There one state
+of the mid-window idle pattern parks within a millivolt of the comparator's threshold, and at the start-up
+deck's default tolerances its decisions there come out late or wrong now and then, which moves the common
+mode by up to 12 mV. The same deck at `reltol = 1e-5` with 20 ns steps settles in 9 cycles (a scratch copy run at that
+corner before the OTA's bias was doubled, not kept). That crossing is kept in the sign-off as
+`signoff/crossing.toml`, which runs `startup` there on the extracted core at the deck's own tolerances. In
+the run of the Results section it gave 12 cycles, 34.6 mV of common mode and 15 toggles.
 
 ## Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45, Icarus Verilog, Yosys with
-`read_slang`, Python 3 with pytest, and `signoff`, the project's sign-off tool. On a fresh machine two
-commands do all the set-up and running:
+`read_slang`, Magic, Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and
+`signoff`, the project's sign-off tool. On a fresh machine two commands do all the set-up and running:
 
 | Command | What it does |
 |---|---|
-| `make typ` | Builds the decimator's co-simulation model and runs the whole pixel at the typical corner (about 5 minutes). |
-| `make test` | Builds everything from source, runs the measurement scripts' tests and then `signoff run signoff/pixel.toml` whole, and prints `signoff/pending`. |
+| `make typ` | Builds the decimator's co-simulation model and the core's layout, and runs the whole pixel at the typical corner (about 15 minutes). |
+| `make test` | Builds everything from source, runs the measurement scripts' tests, then runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. |
 
-`.ci/run` installs what the checks use and calls `make test`. `make corners` runs every bench at every
-corner with the mismatch samples, and `make build` only builds.
+`.ci/run` installs what the checks use and calls `make test`. Other targets:
+
+| Target | Runs |
+|---|---|
+| `make build` | Only builds: the co-simulation model, the logic's synthesis check and the layout. |
+| `make gds` | Draws the modulator core with Magic into `build/layout/`. |
+| `make layout` | The core's layout, then its sign-off (`signoff/core.toml`): DRC, LVS, extraction and its benches. |
+| `make corners` | Every bench of `signoff/pixel.toml` at every corner, with the mismatch samples. |
+| `make plots` | The datasheet's plots and the layout picture from the last sign-off run, installing matplotlib and KLayout's Python module if they are missing. |
 
 `signoff` judges what the project has built. Its last line is the verdict. Only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI accepts it
@@ -109,7 +235,7 @@ while the specification is not fully built. Any other verdict fails CI.
 | `vrefp`, `vrefn` | reference | The DAC's levels, vmid ± ΔVR/2. |
 | `vcmi` | reference | Top-plate common mode of the sampling capacitors in phi1. |
 | `vocm` | reference | OTA output common mode and comparator input common mode. |
-| `ib` | bias | 20 nA sunk by the column's mirror. Every bias in the pixel is derived from it. |
+| `ib` | bias | 20 nA sunk by the column's mirror into the OTA's bias diode. Every bias in the pixel is derived from it, and the photoreceptor's current source shares the diode's gate. |
 | `phi1`, `phi2` | clock | Non-overlapping phases at 53 kHz. |
 | `d` | output | The modulator's bit, valid from phi1's rising edge for a whole cycle. |
 | `vdd`, `vss` | supply | Analog supply, 1.62 to 1.98 V. |
@@ -153,7 +279,7 @@ and 1 pF.
 |---|---|
 | `photoreceptor` | NMOS log load (W/L = 10) in weak inversion up to 1 uA, PMOS source follower with its body on its source, and a 20 nA current source copied from the OTA's bias unit. About 63 mV a decade at 27 C (`pr_dc`, tt, schematic). |
 | `integrator` | Cs = 2 and Ci = 6 units of 10 fF `cap_mim_m3_1` a side, 16 separate instances. Bottom-plate sampling: the top plates open before the bottom plates, from delayed phases made inside the cell. |
-| `ota` | Folded cascode with an lvt PMOS input pair (10 um² each), 120 nA in all, switched-capacitor common-mode feedback, every bias from `ib`; it exports `vbp`. |
+| `ota` | Folded cascode with an lvt PMOS input pair (10 um² each), an 80 nA tail and 40 nA in each output branch (200 nA in all with its bias), switched-capacitor common-mode feedback, every bias from `ib`. |
 | `comparator` | StrongARM latch with a long, weak tail so that it always regenerates, buffered into a NOR SR latch that holds `q` for the cycle. A supply ramp leaves `q` low. |
 | `fbsw` | The one-bit DAC: in phi2 the bottom plates go to (vrefp, vrefn) when `d` is 1 and to (vrefn, vrefp) when it is 0. |
 | `decim_pixel` | AND gate, one-bit full adder, carry flip-flop and a 20-bit circulating accumulator; the frame strobe copies it to `code`. |
@@ -177,6 +303,9 @@ millivolt-level hysteresis (see `doc/failures.rst`).
 | `integ_step` | The modulator's largest steps at both window ends: settling to 0.1 %. |
 | `startup` | Supply ramp with every capacitor discharged, 128 cycles: end-of-phi2 common mode, and a check that the loop is alive. |
 | `power` | Analog power at 1 nA, averaged over 32 whole cycles. `ib` is drawn from the pixel's own vdd through its diode, so I(vdd) includes it once. |
+| `cap_ratio` | The integrator alone in its transfer phase: the charge that each bottom plate and each output moves into held summing nodes, so Cs/Ci with the wiring. |
+| `dac_level` | The DAC alone with two sampling units on each plate: the plates' distance from their references at the end of phi2, for both values of `d`. |
+| `cmp_check` | The comparator alone at the modulator's clock: eight decisions alternating ±1 mV about `vocm`, with the DAC's switches on `q`. |
 
 The photodiode is a bench model made of the kit's `sky130_fd_pr__photodiode` (10 x 10 um), which
 brings junction capacitance and a dark current that rises with temperature.
@@ -185,9 +314,10 @@ brings junction capacitance and a dark current that rises with temperature.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One `.subckt` a file for the five leaves, and the parents `modulator` and `pixel` with the estimated wire loads. |
+| `cells/` | One `.subckt` a file for the five leaves, and the parents `modulator` and `pixel` (the pixel keeps the estimated wire loads of the photoreceptor, which is not drawn yet). |
+| `layout/` | The core's Magic script: `core.tcl` drives one file a cell and the drawing procedures in `draw.tcl`. |
 | `rtl/` | The decimator's logic. |
 | `benches/` | ngspice testbenches, the `d_cosim` wrapper and the measurement scripts. |
-| `signoff/` | `pixel.toml`, the locked `pixel.limits.toml` and `pending`. |
-| `doc/` | The design review and the design failures. |
-| `tests/` | pytest tests of the measurement scripts, with their inputs in `tests/cases/`. |
+| `signoff/` | `pixel.toml` with the locked `pixel.limits.toml`, `core.toml` for the drawn cells, `crossing.toml` for the kept crossing, and `pending`. |
+| `doc/` | The design review, the design failures, the plots and the scripts that draw them. |
+| `tests/` | pytest tests of the measurement scripts, with their inputs and the planted faults' patches in `tests/cases/`. |
