@@ -139,3 +139,11 @@ Drawn comparator off by millivolts
    so the first layout stays. The row ``cmp_errors`` stays open. The loop shapes the comparator's
    offset, and the integrator moves 0.23 V a step, so an offset of this size only shifts the
    integrator's swing.
+
+Co-simulation time reversal on the extracted core
+   In one whole sign-off run on the extracted core, two of the eight mismatch samples of the pixel
+   bench were voided by ``time reversal in Icarus Shim VPI``, 5.1 us into a phi2, inside the
+   decimator's serial burst. The extraction makes each analog step dearer and ngspice rejects about one
+   step in five, and when it rejects a step that Icarus has already run, Icarus can't go back. Fix: a
+   bench source puts analog breakpoints just before and after the burst, so ngspice enters it with short
+   steps. The next two whole runs lost no pixel run; the fix has not been checked over more runs.

@@ -19,7 +19,6 @@ namespace eval core {
     variable current
     variable ports
     variable extent
-    variable partners
 }
 
 proc core::grid {value} {
@@ -67,9 +66,7 @@ proc core::begin {name} {
     variable last_kind
     variable sides
     variable current
-    variable partners
     set current $name
-    array unset partners
     array unset pads
     array unset sides
     array unset tracks
@@ -90,7 +87,7 @@ proc core::begin {name} {
 # Pads of a generated device, in its own coordinates. A transistor's are on metal1: s and d
 # are the diffusion contacts left and right of the gate, g the top poly contact and b the guard
 # ring's left side. A capacitor's are on metal4: top over the plate, bot the strip at its right.
-proc core::device_pads {def kind {gate top}} {
+proc core::device_pads {def kind} {
     set file [open $def.mag]
     set section ""
     set rects {}
@@ -134,7 +131,7 @@ proc core::device_pads {def kind {gate top}} {
         return $result
     }
 
-    # the leftmost is the ring, the highest (or lowest) the gate, then source and drain
+    # the leftmost is the ring, the highest the gate, then source and drain
     set sorted [lsort -real -index 0 [lmap group $groups {
         lassign $group x1 y1 x2 y2
         list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $group
@@ -142,8 +139,7 @@ proc core::device_pads {def kind {gate top}} {
     set ring [lindex $sorted 0]
     dict set result b [lindex $ring 2]
     set inner [lrange $sorted 1 end]
-    set by_height [lsort -real -index 1 $inner]
-    set gate_group [lindex $by_height [expr {$gate eq "top" ? "end" : 0}]]
+    set gate_group [lindex [lsort -real -index 1 $inner] end]
     dict set result g [lindex $gate_group 2]
     set diffusion [lsearch -all -inline -not -exact $inner $gate_group]
     dict set result s [lindex $diffusion 0 2]
@@ -152,17 +148,11 @@ proc core::device_pads {def kind {gate top}} {
 }
 
 # Generate a transistor and place it next in the row, left to right
-# A gate contact drawn at the bottom (gate bottom) is wired down with the device's other pins.
-proc core::mos {name type w l {gate top}} {
-    variable sides
+proc core::mos {name type w l} {
     box values 0 0 0 0
-    set top [expr {$gate eq "top"}]
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 m 1 \
-        topc $top botc [expr {!$top}] viagl 100
-    place $name [string index $type 0] {s d g b} $gate
-    if {!$top} {
-        set sides($name,g) down_gate
-    }
+        topc 1 botc 0 viagl 100
+    place $name [string index $type 0] {s d g b}
 }
 
 # Generate one MIM capacitor and place it next in the row. Its top plate is pin top and its
@@ -176,7 +166,7 @@ proc core::mim {name w l} {
 # Move a generated instance into the row and record its pins. Wells of one kind abut and
 # merge, an n-well keeps 1.3 um from a p-type ring, and a capacitor keeps 1.6 um from anything,
 # because the MIM layer must keep 1.34 um from unrelated metal3.
-proc core::place {name kind terminals {gate top}} {
+proc core::place {name kind terminals} {
     variable pads
     variable cursor
     variable below
@@ -190,7 +180,7 @@ proc core::place {name kind terminals {gate top}} {
 
     set def [instance list celldef $name]
     save_device $def
-    set info [device_pads $def $kind $gate]
+    set info [device_pads $def $kind]
     lassign [dict get $info extent] ex1 ey1 ex2 ey2
 
     # the extent starts at the cursor, centred on y = 0
@@ -219,16 +209,9 @@ proc core::save_device {def} {
 }
 
 # Record a net's pins, each as instance.terminal, in the order the tracks are to be stacked.
-# With -with PARTNER first, the net shares the partner's lower track, end to end, so two mirrored
-# nets see the same neighbours.
 proc core::net {net args} {
     variable drops
     variable order
-    variable partners
-    if {[lindex $args 0] eq "-with"} {
-        set partners($net) [lindex $args 1]
-        set args [lrange $args 2 end]
-    }
     lappend order $net
     set drops($net) $args
 }
@@ -242,7 +225,6 @@ proc core::route {} {
     variable below
     variable above
     variable tracks
-    variable partners
 
     set pitch 0.8
     set lower [expr {$below - 1.6}]
@@ -260,22 +242,11 @@ proc core::route {} {
                 up_m1 {lappend up [list $x $y x]}
                 up_m4 {lappend up [list $x $y m4]}
                 down_m4 {lappend down [list $x $y m4]}
-                down_gate {lappend down [list $x $y x]}
                 default {lappend down [list $x $y y]}
             }
         }
 
         set ends {}
-        if {[info exists partners($net)]} {
-            set partner $partners($net)
-            lassign $tracks($partner) track_y left right
-            set xs [lmap pin $down {lindex $pin 0}]
-            if {[llength $up] || [tcl::mathfunc::min {*}$xs] < $right + 1.0 && [tcl::mathfunc::max {*}$xs] > $left - 1.0} {
-                error "$net can't share a track with $partner"
-            }
-            set tracks($net) [draw_track $net $track_y $down]
-            continue
-        }
         if {[llength $down]} {
             set track_y $lower
             set lower [expr {$lower - $pitch}]
