@@ -9,12 +9,13 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 RTL      := $(wildcard rtl/*.sv)
-RTL_TOPS := coefgen decim_pixel
+RTL_TOPS := coefgen decim_pixel pixel_logic readout_column
 CONFIG   := signoff/pixel.toml
 CORE     := signoff/core.toml
 CONFIGS  := $(CONFIG) $(CORE) signoff/crossing.toml
+OSR      ?= 1024
 
-.PHONY: build cosim rtl-check gds layout pytest typ corners signoff plots test clean
+.PHONY: build cosim rtl-check gds layout pytest typ corners model sweep decim signoff plots test clean
 
 build: cosim rtl-check gds
 
@@ -27,11 +28,11 @@ build/decim_cosim.vvp: benches/decim_cosim.sv $(RTL)
 
 # synthesis without latches, and an Icarus compile
 rtl-check:
-	@mkdir -p build
+	@mkdir -p build; rm -rf build/signoff/pixel.sim.model
 	@for top in $(RTL_TOPS); do \
 	  echo "yosys: $$top"; \
 	  $(YOSYS) -q -l build/synth_$$top.log \
-	    -p "read_slang $(RTL); synth -top $$top; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*" \
+	    -p "read_slang --top $$top $(RTL); synth -top $$top; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*" \
 	    || exit 1; \
 	done
 	$(IVERILOG) -g2012 -Wall -o build/rtl_check.vvp $(RTL)
@@ -60,9 +61,27 @@ typ: cosim gds
 corners: cosim gds
 	$(SIGNOFF) run $(CONFIG) --only spec
 
+# the real-number model alone at tt, at one rate (OSR=1024 or OSR=256)
+# signoff sim fails on any missed row, pending ones too, so the run's own figure decides.
+model: gds
+	@mkdir -p build; rm -rf build/signoff/pixel.sim.model
+	-MODEL_OSR=$(OSR) $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 | tee build/model.log
+	@grep -q '^psnr$(OSR)_db = ' build/signoff/pixel.sim.model/spec/model/tt/command.log || { echo "model: no peak SNR at OSR $(OSR)"; exit 1; }
+
+# long linearity and noise records from the model at tt, kept in build/sweep
+sweep: gds
+	rm -rf build/sweep
+	-MODEL_RECORD=sweep $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 | tee build/sweep.log
+	@test -s build/sweep/dead_zones.txt || { echo "sweep: the records are incomplete"; exit 1; }
+
+# the decimator's bench, reset test and column readout, then its OpenROAD flow
+decim:
+	bash tb/decim.sh
+	bash flow/run.sh
+
 # the sign-off of every configuration: passes on SIGNOFF PASS or SIGNOFF OPEN, with the open rows printed
 signoff: build
-	@mkdir -p build
+	@mkdir -p build; rm -rf build/signoff/pixel.sim.model
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/signoff.$$(basename $$config .toml).log; \
 	  $(SIGNOFF) run $$config | tee $$log; \

@@ -3,11 +3,9 @@ Design review
 
 The plan was reviewed before any design work in three independent passes, which worked concrete cases
 through it by hand and simulated nothing. A second reading of the plan found three more cases (11 to 13
-below). A second review, of the drawn core, the model and the planted faults, found cases 14 to 18. Those
-of the drawn core (14 and 17) are entered here, and those of the model (15, 16 and 18) come with the model.
-Each finding is listed with the test or run that now covers it, or with the part that will carry that test
-once it is built. The runs named here are those of ``make test``, which simulates the core as extracted from
-its layout.
+below). A second review, of the drawn core, the model and the planted faults, found cases 14 to 18. Each
+finding is listed with the test or run that now covers it. The runs named here are those of ``make test``,
+which simulates the core as extracted from its layout, and the tests are those of ``make pytest``.
 
 .. list-table::
    :header-rows: 1
@@ -49,19 +47,28 @@ its layout.
        full scale.
      - Polarity fixed: u = vmid − vpix, ``d`` = 1 when the integrator output is positive, c[k] added
        when ``d`` is 1.
-     - The pixel bench's codes rise from 10 pA to 1 uA. The model's polarity test (u = ±0.25 V gives
-       ones densities of 0.857 and 0.143) comes with the model.
+     - The pixel bench's codes rise from 10 pA to 1 uA. ``tests/test_model_loop.py``: u = +0.25 V,
+       −0.25 V and +0.25 V again give ones densities of 0.857, 0.143 and 0.857 within 0.005, and the
+       model's codes rise with photocurrent. The agreement bench compares the two on the same frames.
    * - 5
      - moderate
      - The leak was overestimated by a factor of four, and peak SNR cannot see a dead zone.
      - 1 − p ≈ (Cs/Ci)/A. The model prints PSNDR and the mid-scale dead-zone width.
-     - Model tests for p at A = 1000 and a sweep of u from 0 to 1 mV come with the model.
+     - ``tests/test_model_loop.py``: at A = 1000 the model's 1 − p is 3.33e-4. Inputs inside the
+       predicted zone (±dvr (1 − p)/(1 + p), ±0.058 mV) hold the idle tone for 47 frames and inputs
+       1.4 times as far slip. A sweep of u in 0.1 mV steps to ±1 mV is flat to ±0.5 mV at A = 100 (zone
+       ±0.577 mV) and at u = 0 alone at A = 1000. The ``model`` bench prints the mid-scale zone's width
+       at every corner and ``make sweep`` records the zones at five idle tones.
    * - 6
      - moderate
      - White per-sample noise under-reports photoreceptor and flicker noise by about 11 dB at the
        darkest point.
      - The model generates low-pass photoreceptor noise and 1/f flicker, scaled to ``.noise``.
-     - Single-source model tests come with the model.
+     - ``tests/test_model_noise.py``: each source alone spreads the codes and its linear path as its
+       size predicts through the window (sum c² / (sum c)²), within 10 %. A low-pass source of
+       4qUT²/I at 10 pA with a 1.5 kHz corner gives 73 uV ±15 % at OSR 256, and a 1/f source of
+       1.25e-10 V²/Hz at 1 Hz gives 20 uV ±20 % at both rates. The generators' spectra match their
+       claims within 10 % (low-pass) and 15 % (1/f) over two decades.
    * - 7
      - moderate
      - With ``vcmi`` at 0.60 V the PMOS pair's tail loses its headroom at ss_cold and 1.62 V.
@@ -80,7 +87,9 @@ its layout.
      - A live ``osr_sel`` change in mid-frame gives garbage weights and a frame that runs to the
        counter's wrap.
      - ``osr_sel`` is registered per frame and a frame ends when k ≥ N − 1.
-     - The decimator's bench (not built yet) toggles ``osr_sel`` at k = 600, at k = 100 and in reset.
+     - ``tb/decim_tb.sv`` toggles ``osr_sel`` at k = 600, at k = 100 and in reset, and checks that the
+       frame in progress ends at its old N and the next is exact (row ``decim_bench``). The planted
+       fault ``fault_logic`` reads ``osr_sel`` live at the frame end and fails that row.
    * - 10
      - moderate
      - Comparing the continuous common mode with its end value reads 128 cycles because of the CMFB's
@@ -120,6 +129,21 @@ its layout.
        ``layout/comparator.tcl`` together, rebuilt with ``make gds``, so LVS still matches and the
        loop turns into positive feedback.
      - ``fault_bench`` in ``signoff/pixel.toml``, caught by the row ``startup_toggles`` in CI.
+   * - 15
+     - serious
+     - A photoreceptor fault is refitted by the model, and a DAC fault in ``fbsw.spice`` alone reaches
+       neither the extracted transistor run nor the model.
+     - The model fault takes the d = 0 level of ``bp_n`` from ``vrefn``, in ``cells/fbsw.spice`` and
+       ``layout/fbsw.tcl`` together, rebuilt with ``make gds``.
+     - ``fault_model`` in ``signoff/pixel.toml``, which must fail ``model_agree``. RESULT_15
+   * - 16
+     - serious
+     - The agreement's 1.5 % (2589 LSB, 247 LSB a millivolt) is nearly spent by the log fit, the pixel
+       deck's tolerance and the core's offset.
+     - The model's transfer is the DC sweep itself, 40 points a decade, interpolated in ln(iph). The
+       model carries the core's input offset from a 64-cycle mid-scale run of the extracted modulator.
+       The agreement's transistor run is the pixel deck at the default tolerance.
+     - ``agree`` at tt in CI. The budget and its figures are in the README. RESULT_16
    * - 17
      - serious
      - Faults written as in case 14 would end CI in SIGNOFF FAIL on the faults check, so the landing
@@ -127,3 +151,11 @@ its layout.
      - Both planted faults of the drawn core are written so that a rebuilt copy fails one named check
        (``startup_toggles`` for the bench fault, ``lvs`` for the layout fault).
      - ``.ci/run`` on a clean clone, which must end in SIGNOFF OPEN or PASS for both configurations.
+   * - 18
+     - moderate
+     - An ideal photocurrent source is silent in ``.noise``, so the photoreceptor's noise reads low.
+     - The noise deck injects 2qI at ``pd`` from a resistor of 2kT/(qI) that carries no DC current,
+       copied by a current-controlled source.
+     - The ``model`` bench prints ``pr_shot_ratio``, the PSD at ``vpix`` at 10 pA against
+       4q(nUT)²/I with nUT from the transfer's slope, and the project's row ``pr_shot_noise`` holds it
+       to 0.85 to 1.15 at every corner. RESULT_18

@@ -147,3 +147,34 @@ Co-simulation time reversal on the extracted core
    step in five, and when it rejects a step that Icarus has already run, Icarus can't go back. Fix: a
    bench source puts analog breakpoints just before and after the burst, so ngspice enters it with short
    steps. The next two whole runs lost no pixel run; the fix has not been checked over more runs.
+
+The model
+---------
+
+These were met while the model's block simulations were written. Figures come from ``signoff sim``
+runs of the ``model`` and ``agree`` benches at tt on the extracted core.
+
+Sampled noise read across Cs alone
+   The first kT/C deck took the noise voltage across the two Cs and gave 0.64 mV a sample, well under
+   the 0.91 mV of 4kT/Cs. In the extraction each top plate carries about 40 fF, of which only 25 fF
+   couples to its bottom plate, and noise across a capacitor with parasitics on both plates is only
+   kT/(Cs + Ct || Cb). What the summing node receives is the charge that the top plate holds when it
+   opens, whose variance is kT times the whole top-plate capacitance. Fix: the deck first measures
+   each top plate's capacitance and its coupling to the bottom plate with an AC probe, then takes the
+   noise of that charge over the coupling. It now reads 0.93 mV.
+
+Core offset lost under a DAC fault
+   The first offset measurement fitted the integrator's steps after ones and after zeros separately,
+   which needs both bits. With the planted DAC fault the mid-scale run gave one 1 in 64 cycles, the
+   measurement stopped, and the agreement bench gave no figure, which is no catch. Fix: the offset now
+   comes from charge accounting over the window whose end output comes closest to its start, which
+   reads any bit pattern (7.79 mV on the intact core, against 7.82 mV from the fit).
+
+Photoreceptor noise below 4q(nUT)²/I
+   With the photocurrent's shot noise injected at ``pd``, the photoreceptor's noise at 10 pA is 0.70
+   of 4q(nUT)²/I, with nUT from the transfer's slope (25.0 mV at tt). Without the injection it is
+   0.23, so the log load's channel noise in the kit's model is 0.46 of the 2qI shot noise that a
+   transistor in weak inversion has. The noise deck keeps the injection alone and does not add the
+   missing part, so the row ``pr_shot_noise`` stays open. Pooled over the 21 photocurrents, the
+   photoreceptor's low-pass noise is 10.7 uV of 52.8 uV at OSR 1024, so raising it by the missing
+   factor of 1/0.70 in power would lower the peak SNR at tt by about 0.1 dB.
