@@ -168,13 +168,25 @@ def fit_lowpass(frequency, psd, low, high, corners=None):
 # ---- blocks -------------------------------------------------------------------------------
 
 def transfer(folder, header, netlist):
-    """Photoreceptor transfer (iph, vpix) and its slope dvpix/dln(iph) at 10 pA."""
+    """Photoreceptor transfer (iph, vpix) and its slopes dvpix/dln(iph) at 10 pA and 1 nA."""
     log = run_deck("pr_transfer", compose(DECKS / "pr_transfer.sp", header, netlist), folder)
     columns = read_columns(Path(folder) / "transfer.txt", 4)
     table = np.column_stack([columns[:, 3], columns[:, 1]])
     if np.any(np.diff(table[:, 0]) <= 0):
         raise BlockError("transfer: photocurrents are not rising")
-    return table, abs(printed(log, "slope_10p"))
+    return table, abs(printed(log, "slope_10p")), abs(printed(log, "slope_1n"))
+
+
+def shot_ratio(psd, photocurrent, slope, slope_bright):
+    """Low-frequency PSD at vpix against 4q(n UT)^2/I, with I the whole current in the log load.
+
+    n UT (times the follower's gain) is the slope at 1 nA, where the photodiode's dark current no
+    longer counts. At 10 pA the slope is smaller by iph/(iph + idark), which gives the whole current.
+    """
+    if slope <= 0 or slope_bright <= 0 or photocurrent <= 0:
+        raise BlockError("shot ratio: slopes and photocurrent must be positive")
+    current = photocurrent * slope_bright / slope
+    return psd * current / (4 * CHARGE * slope_bright ** 2)
 
 
 def interpolation_error(table):

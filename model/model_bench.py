@@ -45,7 +45,7 @@ def block_parameters(folder, corner, temp, vdd, header, netlist, noise=True):
     Without noise the noise decks are not run and every noise figure is written as zero.
     """
     vmid, dvr = reference("vmid"), reference("dvr")
-    table, slope = blocks.transfer(folder / "transfer", header, netlist)
+    table, slope, slope_bright = blocks.transfer(folder / "transfer", header, netlist)
     if noise:
         noise_rows = blocks.photoreceptor_noise(folder / "pr_noise", header, netlist, temp + 273.15)
         ktc = blocks.ktc_noise(folder / "ktc", header, netlist)
@@ -64,20 +64,21 @@ def block_parameters(folder, corner, temp, vdd, header, netlist, noise=True):
     }
     blocks.write_params(folder / "params.txt", values, table, noise_rows)
 
-    print(f"transfer_error_mv = {1000 * blocks.interpolation_error(table):.4f}")
+    print(f"transfer_error_uv = {1e6 * blocks.interpolation_error(table):.2f}")
     print(f"ota_gain_db = {20 * math.log10(gain):.2f}")
     print(f"leak_1mp = {1 - blocks.leak(gain):.4e}")
     print(f"offset_mv = {1000 * offset:.3f}")
     if not noise:
         return values, table, noise_rows
 
-    # photoreceptor noise at 10 pA against 4q(n UT)^2/I, with n UT from the transfer's slope
+    # photoreceptor noise at 10 pA against 4q(n UT)^2/I
     darkest = noise_rows[0]
-    shot_ratio = darkest[1] * darkest[0] / (4 * blocks.CHARGE * slope ** 2)
+    shot_ratio = blocks.shot_ratio(darkest[1], darkest[0], slope, slope_bright)
     print(f"ktc_mv = {1000 * ktc:.4f}")
     print(f"ota_white_mv = {1000 * ota_rms:.4f}")
     print(f"ota_flicker_v2 = {ota_flicker:.4e}")
-    print(f"pr_slope_mv = {1000 * slope:.3f}")
+    print(f"pr_slope_10p_mv = {1000 * slope:.3f}")
+    print(f"pr_slope_1n_mv = {1000 * slope_bright:.3f}")
     print(f"pr_shot_ratio = {shot_ratio:.4f}")
     print(f"pr_corner_10p_hz = {darkest[2]:.1f}")
     print(f"pr_total_10p_mv = {1000 * darkest[5]:.4f}")

@@ -148,3 +148,23 @@ def test_interpolation_error_sees_curvature():
     table = np.column_stack([currents, 1e-3 * logs ** 2])
     step = logs[1] - logs[0]
     assert blocks.interpolation_error(table) == pytest.approx(1e-3 * step ** 2, rel=1e-6)
+
+
+def test_shot_ratio_known_answer():
+    # 10 pA with 5 pA of dark current: the slope at 10 pA is two thirds of n UT
+    thermal = 0.025
+    psd = 4 * blocks.CHARGE * thermal ** 2 / 15e-12
+    assert blocks.shot_ratio(psd, 10e-12, thermal * 10 / 15, thermal) == pytest.approx(1.0, rel=1e-9)
+    assert blocks.shot_ratio(psd / 2, 10e-12, thermal * 10 / 15, thermal) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_shot_ratio_without_dark_current():
+    # equal slopes: the whole current is the photocurrent
+    psd = 4 * blocks.CHARGE * 0.025 ** 2 / 10e-12
+    assert blocks.shot_ratio(psd, 10e-12, 0.025, 0.025) == pytest.approx(1.0, rel=1e-9)
+    assert blocks.shot_ratio(psd, 20e-12, 0.025, 0.025) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_shot_ratio_bad_slope_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.shot_ratio(4e-11, 10e-12, 0.0, 0.025)
