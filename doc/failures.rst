@@ -171,13 +171,15 @@ Core offset lost under a DAC fault
    reads any bit pattern (7.79 mV on the intact core, against 7.82 mV from the fit).
 
 Photoreceptor noise below 4q(nUT)²/I
-   With the photocurrent's shot noise injected at ``pd``, the photoreceptor's noise at 10 pA is 0.70
-   of 4q(nUT)²/I at tt and at ff_hot. nUT is the transfer's slope at 1 nA, and I is the photocurrent
-   with the photodiode's dark current, which the slope at 10 pA gives (at ff_hot the slope halves
-   from 31.9 to 15.8 mV, so the dark current there is about 10 pA). A first version took nUT from the
-   slope at 10 pA and read 1.42 at ff_hot. Without the injection the ratio is 0.23 at tt, so the log
-   load's channel noise in the kit's model is 0.46 of the 2qI shot noise that a transistor in weak
-   inversion has. The noise deck keeps the injection alone and does not add the
-   missing part, so the row ``pr_shot_noise`` stays open. Pooled over the 21 photocurrents, the
-   photoreceptor's low-pass noise is 10.7 uV of 52.8 uV at OSR 1024, so raising it by the missing
-   factor of 1/0.70 in power would lower the peak SNR at tt by about 0.1 dB.
+   With the photocurrent's shot noise injected at ``pd``, the photoreceptor's noise at 10 pA is
+   about 0.67 of 4q(nUT)²/I. Here I is the photocurrent with the photodiode's dark current, which the
+   deck measures at ``pd``'s level (0.52 pA at tt), and nUT follows from the transfer's slope, which
+   the dark current lowers by iph/I. A first version left the dark current out and read 1.42 at
+   ff_hot, where it is about as large as the photocurrent, and a second took nUT from the slope at
+   1 nA, where the log load's slope factor is already 13 % higher, and read 0.62 at tt. Without the
+   injection the ratio is 0.23 at tt, so the log load's channel noise in the kit's model is 0.46 of
+   the 2qI shot noise that a transistor in weak inversion has. The noise deck keeps the injection
+   alone and does not add the missing part, so the row ``pr_shot_noise`` stays open. Pooled over
+   the 21 photocurrents, the photoreceptor's low-pass noise is 10.7 uV of 52.8 uV at OSR 1024 at tt,
+   so raising it by the missing factor of about 1.5 in power would lower the peak SNR by about
+   0.1 dB.

@@ -168,25 +168,25 @@ def fit_lowpass(frequency, psd, low, high, corners=None):
 # ---- blocks -------------------------------------------------------------------------------
 
 def transfer(folder, header, netlist):
-    """Photoreceptor transfer (iph, vpix) and its slopes dvpix/dln(iph) at 10 pA and 1 nA."""
+    """Photoreceptor transfer (iph, vpix), its slope dvpix/dln(iph) and the dark current at 10 pA."""
     log = run_deck("pr_transfer", compose(DECKS / "pr_transfer.sp", header, netlist), folder)
     columns = read_columns(Path(folder) / "transfer.txt", 4)
     table = np.column_stack([columns[:, 3], columns[:, 1]])
     if np.any(np.diff(table[:, 0]) <= 0):
         raise BlockError("transfer: photocurrents are not rising")
-    return table, abs(printed(log, "slope_10p")), abs(printed(log, "slope_1n"))
+    return table, abs(printed(log, "slope_10p")), abs(printed(log, "dark_10p"))
 
 
-def shot_ratio(psd, photocurrent, slope, slope_bright):
+def shot_ratio(psd, photocurrent, slope, dark):
     """Low-frequency PSD at vpix against 4q(n UT)^2/I, with I the whole current in the log load.
 
-    n UT (times the follower's gain) is the slope at 1 nA, where the photodiode's dark current no
-    longer counts. At 10 pA the slope is smaller by iph/(iph + idark), which gives the whole current.
+    The dark current adds to the photocurrent, so the slope against ln(iph) is n UT (times the
+    follower's gain) scaled by iph/I, and the expected PSD is 4q slope^2 I / iph^2.
     """
-    if slope <= 0 or slope_bright <= 0 or photocurrent <= 0:
-        raise BlockError("shot ratio: slopes and photocurrent must be positive")
-    current = photocurrent * slope_bright / slope
-    return psd * current / (4 * CHARGE * slope_bright ** 2)
+    if slope <= 0 or photocurrent <= 0 or dark < 0:
+        raise BlockError("shot ratio: the slope and photocurrent must be positive, the dark current not negative")
+    current = photocurrent + dark
+    return psd * photocurrent ** 2 / (4 * CHARGE * slope ** 2 * current)
 
 
 def interpolation_error(table):

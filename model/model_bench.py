@@ -45,7 +45,7 @@ def block_parameters(folder, corner, temp, vdd, header, netlist, noise=True):
     Without noise the noise decks are not run and every noise figure is written as zero.
     """
     vmid, dvr = reference("vmid"), reference("dvr")
-    table, slope, slope_bright = blocks.transfer(folder / "transfer", header, netlist)
+    table, slope, dark = blocks.transfer(folder / "transfer", header, netlist)
     if noise:
         noise_rows = blocks.photoreceptor_noise(folder / "pr_noise", header, netlist, temp + 273.15)
         ktc = blocks.ktc_noise(folder / "ktc", header, netlist)
@@ -73,12 +73,12 @@ def block_parameters(folder, corner, temp, vdd, header, netlist, noise=True):
 
     # photoreceptor noise at 10 pA against 4q(n UT)^2/I
     darkest = noise_rows[0]
-    shot_ratio = blocks.shot_ratio(darkest[1], darkest[0], slope, slope_bright)
+    shot_ratio = blocks.shot_ratio(darkest[1], darkest[0], slope, dark)
     print(f"ktc_mv = {1000 * ktc:.4f}")
     print(f"ota_white_mv = {1000 * ota_rms:.4f}")
     print(f"ota_flicker_v2 = {ota_flicker:.4e}")
     print(f"pr_slope_10p_mv = {1000 * slope:.3f}")
-    print(f"pr_slope_1n_mv = {1000 * slope_bright:.3f}")
+    print(f"pr_dark_10p_pa = {1e12 * dark:.4f}")
     print(f"pr_shot_ratio = {shot_ratio:.4f}")
     print(f"pr_corner_10p_hz = {darkest[2]:.1f}")
     print(f"pr_total_10p_mv = {1000 * darkest[5]:.4f}")

@@ -154,17 +154,19 @@ def test_shot_ratio_known_answer():
     # 10 pA with 5 pA of dark current: the slope at 10 pA is two thirds of n UT
     thermal = 0.025
     psd = 4 * blocks.CHARGE * thermal ** 2 / 15e-12
-    assert blocks.shot_ratio(psd, 10e-12, thermal * 10 / 15, thermal) == pytest.approx(1.0, rel=1e-9)
-    assert blocks.shot_ratio(psd / 2, 10e-12, thermal * 10 / 15, thermal) == pytest.approx(0.5, rel=1e-9)
+    assert blocks.shot_ratio(psd, 10e-12, thermal * 10 / 15, 5e-12) == pytest.approx(1.0, rel=1e-9)
+    assert blocks.shot_ratio(psd / 2, 10e-12, thermal * 10 / 15, 5e-12) == pytest.approx(0.5, rel=1e-9)
 
 
 def test_shot_ratio_without_dark_current():
-    # equal slopes: the whole current is the photocurrent
     psd = 4 * blocks.CHARGE * 0.025 ** 2 / 10e-12
-    assert blocks.shot_ratio(psd, 10e-12, 0.025, 0.025) == pytest.approx(1.0, rel=1e-9)
-    assert blocks.shot_ratio(psd, 20e-12, 0.025, 0.025) == pytest.approx(2.0, rel=1e-9)
+    assert blocks.shot_ratio(psd, 10e-12, 0.025, 0.0) == pytest.approx(1.0, rel=1e-9)
+    # the slope enters squared
+    assert blocks.shot_ratio(psd, 10e-12, 0.05, 0.0) == pytest.approx(0.25, rel=1e-9)
 
 
-def test_shot_ratio_bad_slope_fails():
+def test_shot_ratio_bad_inputs_fail():
     with pytest.raises(blocks.BlockError):
-        blocks.shot_ratio(4e-11, 10e-12, 0.0, 0.025)
+        blocks.shot_ratio(4e-11, 10e-12, 0.0, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.shot_ratio(4e-11, 10e-12, 0.025, -1e-12)

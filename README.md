@@ -14,6 +14,13 @@ drawn in Magic from the kit's device generators, and every bench simulates its e
 photoreceptor is still a schematic. In the whole-pixel testbench the decimator runs in Icarus inside
 ngspice through `d_cosim`, so the code is computed during the transistor-level run.
 
+ngspice's transient is noiseless, so the pixel's peak SNR comes from a real-number model in
+SystemVerilog (`model/pixel_model.sv`). It runs the modulator's difference equation with the integrator's
+leak, kT/C, OTA and photoreceptor noise, all taken from `.noise` and DC runs of the extracted blocks at the
+corner being judged, and it decimates with the RTL itself. The noise figures are therefore estimates from
+`.noise`, not from a noisy transient. A column of pixels shares the coefficient bus, and each pixel's code
+leaves through a gated shift register.
+
 ```
                 vlog                                 phi1, phi2 (53 kHz, from the array)
                  |                                          |
@@ -173,6 +180,41 @@ settling row, so the OTA now runs its tail and output branches at twice the bias
 the drawn leaves in the run of the Results section. The summing nodes see less than 0.05 fF from any clock
 line.
 
+## The pixel's logic
+
+Each pixel holds `pixel_logic`: the decimator `decim_pixel` and a 20-bit readout shift register. The
+array holds one `coefgen`, which broadcasts the serial coefficient and the start, active and frame strobes
+on the serial clock (32 cycles a modulator cycle, 1.696 MHz). At the frame strobe `decim_pixel` copies its
+accumulator to `code`, and one cycle later the readout stage loads it. The pixels of a column chain their
+shift registers, so a selected column shifts out its P codes in P x 20 cycles, pixel 0 first and LSB
+first. A readout must end before the next frame's load, which takes priority. The readout register runs
+on a clock gated by `select` or the load, through an enable flip-flop on the falling edge ANDed with the
+clock, so unselected columns see no clock edge at all. `select` must change just after a rising edge.
+
+| Port of `pixel_logic` | Direction | Function |
+|---|---|---|
+| `clk` | input | Serial clock from the array. |
+| `rst_n` | input | Asynchronous reset, active low. |
+| `d` | input | The modulator's bit. |
+| `coef`, `start`, `active`, `frame` | input | The coefficient bus and strobes from `coefgen`. |
+| `select` | input | The column's readout select. |
+| `shift_in`, `shift_out` | input, output | The column's readout chain. |
+
+The logic is checked in Icarus by `tb/decim.sh` (the `decim` bench, RTL). `tb/decim_tb.sv` compares the
+decimator with a reference of the window, code = Σ c[k] d[k] from the formula, on random and directed bit
+streams at both rates, all ones, all zeros, and `osr_sel` changed at k = 600, at k = 100 and in reset.
+`tb/decim_reset_tb.sv` asserts reset with random inputs and X on the data inputs, with the clock running
+and stopped, and counts unknown output bits. `tb/column_tb.sv` reads out two columns of four pixels in
+turn and counts clock edges in the unselected column. In the run of the Results section: LOGIC_RESULT.
+
+`flow/run.sh` (the `decim_flow` bench) takes `pixel_logic` through the kit's stock OpenROAD flow on
+`sky130hd` at the serial clock (589.6 ns), with timing after routing at the slow (ss, 100 C, 1.60 V) and
+fast (ff, −40 C, 1.95 V) libraries and a 5 % derate. In the same run: FLOW_RESULT. That is far over the
+600 um² that the plan estimated for the decimator. Its 42 flip-flops with reset take about 1050 um²
+alone, and the readout adds 22 flip-flops, 20 multiplexers and the gate. The readout register repeats
+`decim_pixel`'s `code` register, and loading it from the accumulator would save about 650 um², which
+has not been tried.
+
 ## Crossed corners
 
 The specification's ranges (1.62 to 1.98 V, 0 to 70 C) allow corners beyond the five locked ones. Each
@@ -203,8 +245,8 @@ the run of the Results section it gave 12 cycles, 34.6 mV of common mode and 15 
 ## Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45, Icarus Verilog, Yosys with
-`read_slang`, Magic, Netgen and KLayout with the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and
-`signoff`, the project's sign-off tool. On a fresh machine two commands do all the set-up and running:
+`read_slang`, Magic, Netgen, KLayout and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the
+sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. On a fresh machine two commands do all the set-up and running:
 
 | Command | What it does |
 |---|---|
@@ -219,7 +261,10 @@ The project needs the tools of the `chip` machine image: ngspice 45, Icarus Veri
 | `make gds` | Draws the modulator core with Magic into `build/layout/`. |
 | `make layout` | The core's layout, then its sign-off (`signoff/core.toml`): DRC, LVS, extraction and its benches. |
 | `make corners` | Every bench of `signoff/pixel.toml` at every corner, with the mismatch samples. |
-| `make plots` | The datasheet's plots and the layout picture from the last sign-off run, installing matplotlib and KLayout's Python module if they are missing. |
+| `make model OSR=1024` (or `OSR=256`) | The model's block simulations at tt and the model at one rate: peak SNR, PSNDR, each noise's share and the dead zone. |
+| `make sweep` | Long records from the model at tt into `build/sweep/`: peak SNR against photocurrent at both rates, the whole transfer against a log law, and the dead zones at five idle tones. |
+| `make decim` | The decimator's self-checking bench, its reset test and the column readout in Icarus, then the pixel's logic through the OpenROAD flow. |
+| `make plots` | The datasheet's plots and the layout picture from the last sign-off run and `make sweep`, installing matplotlib and KLayout's Python module if they are missing. |
 
 `signoff` judges what the project has built. Its last line is the verdict. Only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI accepts it
@@ -284,6 +329,7 @@ and 1 pF.
 | `fbsw` | The one-bit DAC: in phi2 the bottom plates go to (vrefp, vrefn) when `d` is 1 and to (vrefn, vrefp) when it is 0. |
 | `decim_pixel` | AND gate, one-bit full adder, carry flip-flop and a 20-bit circulating accumulator; the frame strobe copies it to `code`. |
 | `coefgen` | Sample counter, `osr_sel` registered per frame, serial coefficient c[k] = floor(k(N−1−k)/2^s) stepped without a multiplier, frame strobe. |
+| `pixel_logic` | `decim_pixel` and its readout stage, a 20-bit shift register on a gated clock (see The pixel's logic). |
 
 The polarity is fixed so that the transistors and the model count the same bit. `vpix` drives the negative
 side and `vmid` the positive side, so the input is u = vmid − vpix, which rises with light. The
@@ -306,6 +352,10 @@ millivolt-level hysteresis (see `doc/failures.rst`).
 | `cap_ratio` | The integrator alone in its transfer phase: the charge that each bottom plate and each output moves into held summing nodes, so Cs/Ci with the wiring. |
 | `dac_level` | The DAC alone with two sampling units on each plate: the plates' distance from their references at the end of phi2, for both values of `d`. |
 | `cmp_check` | The comparator alone at the modulator's clock: eight decisions alternating ±1 mV about `vocm`, with the DAC's switches on `q`. |
+| `model` | The model's block simulations at the corner (the photoreceptor's transfer and noise, the switches' kT/C, the OTA's summing-node noise and gain, the core's offset), then the model at OSR 1024 and 256 over 21 photocurrents, 16 frames each. |
+| `agree` | The pixel bench's own deck at the default tolerance and the model with its noise off, on the same six frames at tt. |
+| `decim` | `tb/decim.sh`: the decimator against a reference of the window, the Icarus reset test, and a column of four pixels read out in turn. |
+| `decim_flow` | `flow/run.sh`: `pixel_logic` through the stock OpenROAD flow on `sky130hd`, with timing at the slow and fast libraries after routing. |
 
 The photodiode is a bench model made of the kit's `sky130_fd_pr__photodiode` (10 x 10 um), which
 brings junction capacitance and a dark current that rises with temperature.
@@ -316,7 +366,10 @@ brings junction capacitance and a dark current that rises with temperature.
 |---|---|
 | `cells/` | One `.subckt` a file for the five leaves, and the parents `modulator` and `pixel` (the pixel keeps the estimated wire loads of the photoreceptor, which is not drawn yet). |
 | `layout/` | The core's Magic script: `core.tcl` drives one file a cell and the drawing procedures in `draw.tcl`. |
-| `rtl/` | The decimator's logic. |
+| `rtl/` | The pixel's logic: the decimator, the readout stage, `pixel_logic` that holds both, a column of them, and the array's `coefgen`. |
+| `tb/` | The logic's testbenches and `decim.sh`, which runs them. |
+| `flow/` | The OpenROAD flow's configuration, constraints and scripts for `pixel_logic`. |
+| `model/` | The real-number model, its runner and figures, and the block simulations that set its parameters (`model/decks/`). |
 | `benches/` | ngspice testbenches, the `d_cosim` wrapper and the measurement scripts. |
 | `signoff/` | `pixel.toml` with the locked `pixel.limits.toml`, `core.toml` for the drawn cells, `crossing.toml` for the kept crossing, and `pending`. |
 | `doc/` | The design review, the design failures, the plots and the scripts that draw them. |
