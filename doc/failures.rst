@@ -183,3 +183,12 @@ Photoreceptor noise below 4q(nUT)²/I
    the 21 photocurrents, the photoreceptor's low-pass noise is 10.7 uV of 52.8 uV at OSR 1024 at tt,
    so raising it by the missing factor of about 1.5 in power would lower the peak SNR by about
    0.1 dB.
+
+OTA noise deck at a false operating point
+   In the first whole sign-off run the ``model`` bench read 0.17 mV of OTA white noise and almost no
+   flicker at fs_hot, against 0.41 to 0.44 mV and about 2.4e-10 V² at 1 Hz at the other corners. The
+   closed loop alone in its noise deck had settled at a second operating point, with both outputs at
+   1.23 V and the common-mode feedback node at its rail, so the OTA had no gain. ``ota_ac`` holds 16
+   such loops in one deck and lands on the right point. Fix: the deck sets its outputs near their own
+   values with a nodeset, and it now prints the output common mode and stops when it is more than
+   20 mV from ``vocm``. At fs_hot it then reads 0.45 mV and 2.6e-10 V².

@@ -25,6 +25,9 @@ CI = 60e-15
 # summing node wiring of the drawn core, about 40 fF a side in its extraction; p hardly depends on it
 CP = 40e-15
 
+# the OTA's output common mode at an operating point that is the loop's own, as ota_ocm holds it
+OCM_LIMIT = 0.02
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -236,7 +239,11 @@ def ktc_noise(folder, header, netlist):
 
 def ota_noise(folder, header, netlist):
     """White rms per sample and flicker K of the summing nodes in phi2."""
-    run_deck("ota_noise", compose(DECKS / "ota_noise.sp", header, netlist), folder)
+    log = run_deck("ota_noise", compose(DECKS / "ota_noise.sp", header, netlist), folder)
+    error = printed(log, "ocm_error")
+    if abs(error) > OCM_LIMIT:
+        raise BlockError(f"ota_noise: the output common mode is {1000 * error:.1f} mV from vocm, "
+                         "so the operating point is not the loop's")
     frequency, psd = spectrum(Path(folder) / "ota_noise.txt")
     flicker, _ = fit_flicker(frequency, psd, 1.0, 1000.0)
     rest = np.clip(psd - flicker / frequency, 0.0, None)
