@@ -130,6 +130,51 @@ coupling capacitors, which makes each time point about three times dearer, and t
 decimator's burst add about 16 % more points. The bench's `minutes` is 45. The whole `make test` took
 46 minutes on 8 cores, against the 30 minutes CI aims at.
 
+## Peak SNR from the model
+
+The model (`model/pixel_model.sv`, run by Icarus) follows the pixel cycle by cycle. Each cycle it forms
+u[n] = vmid − vpix + e_offset + e_kTC + e_OTA + e_PR, takes d[n] = (v[n] > 0), and updates
+v[n+1] = p v[n] + (Cs/Ci)(u[n] − ΔVR(2d[n] − 1)). `coefgen` and `decim_pixel` themselves decimate d. Every
+parameter comes from simulations of the drawn blocks at the corner being judged (`model/blocks.py`, decks
+in `model/decks/`), so nothing is shared between corners or with other benches:
+
+| Parameter | Block simulation |
+|---|---|
+| vpix against photocurrent | DC sweep of the photoreceptor with the OTA's bias, 40 points a decade from 3.2 pA to 3.2 uA, interpolated linearly in ln(iph) |
+| p | 1 − p from the OTA's lowest DC gain in `ota_ac`, with the charge at the floating summing node |
+| Core offset | 64 cycles of the extracted modulator at mid-scale, by charge accounting over its steps |
+| kT/C | `.noise` of the charge that each top plate holds, over the charge it couples from its bottom plate, in the sampling and the transfer configuration; each plate's capacitances come from an AC probe in the same deck |
+| OTA noise | `.noise` of the summing nodes in the closed phi2 loop, split into a white part (per sample) and K/f |
+| Photoreceptor noise | `.noise` at `vpix` at 21 photocurrents, with the photocurrent's 2qI injected at `pd`, fitted as K/f plus a first-order low-pass plus a white rest |
+
+The white parts are drawn once a cycle, the low-pass part as a first-order process, and each 1/f part as a
+sum of first-order sections two a decade. Every generator is seeded. The peak SNR is taken over 21
+photocurrents from 10 pA to 1 uA, 16 frames each after one discarded: each point's code spread is
+referred to the input by the ideal gain (FS/2ΔVR) and pooled in rms, and the span is vpix(10 pA) −
+vpix(1 uA). The noise is an estimate from `.noise`, because ngspice's transient carries none.
+
+MODEL_TABLE
+
+![Model: span over each photocurrent's code spread at both rates, every corner](doc/model_snr.png)
+![Model at tt, OSR 1024: each noise source through the decimation window against photocurrent](doc/model_noise.png)
+
+The mid-scale dead zone, 2ΔVR(1 − p)/(1 + p), is 22 to 37 uV wide. An input locked in it shows no spread
+from frame to frame, so peak SNR cannot see it. A DC sweep the length of a bench can't resolve it either,
+because an ideal loop also holds its idle tone for ΔVR/u cycles, so the bench prints the width from p.
+`make sweep` records the codes around five idle tones (`doc/dead_zones.png`).
+
+### Model against transistors
+
+The `agree` bench runs the pixel bench's own deck at the default tolerance (the pixel bench uses
+`reltol = 3e-3`) and the model with its noise off, on the same seven frames, and compares the six judged
+OSR 256 codes. The specification allows 1.5 % of full scale, 2589 LSB or about 10.5 mV at the input.
+
+AGREE_TABLE
+
+### Long records
+
+SWEEP_TEXT
+
 ## The drawn core
 
 The modulator core is drawn by one Magic script, `layout/core.tcl`, from the kit's own parameterised
