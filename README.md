@@ -102,6 +102,27 @@ photoreceptor's, which off-chip correction removes and the specification does no
 
 The plots are drawn by `doc/plots.py` from the same run's logs (`make plots`).
 
+### Power and area by block
+
+The `power` bench puts the photoreceptor on a supply of its own, so its power splits from the core's
+(tt, 1 nA, photocurrent excluded, averaged over 32 whole cycles, extracted core and schematic
+photoreceptor, in the run above). `ib` is drawn from the core's supply through the OTA's bias diode.
+
+| Block | Power (uW) | Design currents |
+|---|---|---|
+| Photoreceptor (follower and its current source) | POWER_PR | 20 nA |
+| Modulator core (OTA with its bias and `ib`, comparator, clock inverters, switches) | POWER_CORE | 80 nA tail, 2 x 40 nA branches, 2 x 20 nA bias, 20 nA `ib` |
+| Analog total (specification 1.2 uW, stretch 0.7 uW) | POWER_TOTAL | |
+
+| Block | Area (um²) | From |
+|---|---|---|
+| Modulator core, drawn (integrator, OTA, comparator, DAC and the channel between them) | 33 731 | `signoff/core.toml`, the cell's bounding box |
+| `pixel_logic`, routed (decimator and readout stage) | LOGIC_AREA | `decim_flow`, standard cells without taps and fillers |
+| Photoreceptor and photodiode | not drawn | |
+
+The plan expected about 45 x 45 um for the whole pixel. The drawn core and the logic are each larger than
+that (see The drawn core and The pixel's logic).
+
 ### Offset under mismatch
 
 Offset is reported and does not gate. The eight fixed-seed mismatch samples of the pixel bench in the same
