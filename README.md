@@ -35,7 +35,7 @@ leaves through a gated shift register.
 ## Results
 
 Every figure in this section was made by one run of `make test` (what CI runs) in a clean clone of
-commit fa3a0a1, with an empty HOME and ngspice 45 on the kit's models. Each row is the worst over the
+commit 4c362df, with an empty HOME and ngspice 45 on the kit's models. Each row is the worst over the
 corners it is judged at (tt, ss_cold, ff_hot, fs_hot and sf_cold, or tt alone where marked). The last column
 says where the figure comes from: "extracted" means the modulator core as extracted from its layout (flat,
 with the wires between the cells), and "extracted core, schematic photoreceptor" marks the benches that also
@@ -53,8 +53,14 @@ that joins them added to the bench as capacitors taken from the extracted modula
 | Integrator settling to 0.1 % of its largest step | at most 4 us | 3.95 us | ff_hot | extracted |
 | Start-up, cycles until the output common mode stays within 10 mV | at most 64 | 15 cycles | sf_cold | extracted |
 | Analog power at 1 nA (stretch 0.7 uW) | at most 1.2 uW | 0.517 uW | tt only | extracted core, schematic photoreceptor |
-| Model peak SNR at OSR 1024 and 256, model against transistors | 61 dB, 48 dB, 1.5 % | not measured | | model not built |
-| Decimator bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | not built |
+| Model peak SNR at OSR 1024, all three noises and the leak (stretch 70 dB) | at least 61 dB | 75.7 dB | sf_cold | model, parameters from the extracted core and schematic photoreceptor |
+| Model peak SNR at OSR 256 | at least 48 dB | 67.8 dB | sf_cold | model, as above |
+| Model against transistors, OSR 256 codes | at most 1.5 % | 0.744 % | tt only | model and extracted core, schematic photoreceptor |
+| Decimator bench against the window's reference, both rates | 0 errors | 0 | RTL only | RTL in Icarus |
+| Reset test: unknown output bits | 0 | 0 | RTL only | RTL in Icarus |
+| Routing and DRC violations of the pixel's logic | 0 | 0 | flow | routed in OpenROAD |
+| Setup slack, slow and fast libraries, 5 % derate | at least 0 ns | 175.07 ns | slow | routed in OpenROAD |
+| Hold slack, the same | at least 0 ns | 0.102 ns | fast | routed in OpenROAD |
 
 The project adds rows of its own for the faults found when the plan was reviewed (`doc/design_review.rst`)
 and for the drawn core. The last two groups come from `signoff/core.toml` (each drawn cell alone) and
@@ -78,10 +84,22 @@ and for the drawn core. The last two groups come from `signoff/core.toml` (each 
 | Start-up at ff, 70 C, 1.98 V, passives high: cycles | at most 64 | 12 cycles | ff_hot_rchigh | extracted |
 | The same: last output common mode against `vocm` | within 50 mV | 34.6 mV | ff_hot_rchigh | extracted |
 | The same: changes of `d` in the last 16 cycles | at least 2 | 15 toggles | ff_hot_rchigh | extracted |
+| Model's photoreceptor transfer against its DC sweep | at most 500 uV | 13 uV | ff_hot | schematic photoreceptor |
+| Photoreceptor noise at 10 pA against 4q(nUT)²/I (open) | 0.85 to 1.15 | 0.669 | tt | schematic photoreceptor, extracted OTA bias |
+| Column of four pixels read out in turn: wrong codes and edges in the unselected column | 0 | 0 | RTL only | RTL in Icarus |
 
-The rows that are not met yet, and every part of the specification not built yet, are listed in
-`signoff/pending`, which CI prints. Of the rows above, the comparator's ±1 mV check and the integrator's
-charge gain are open there (see `doc/failures.rst`).
+The rows that are not met yet are listed in `signoff/pending`, which CI prints: the comparator's ±1 mV
+check, the integrator's charge gain and the photoreceptor's shot noise (see `doc/failures.rst`). Every
+part of the specification is now built.
+
+The planted faults, each a patch that signoff applies to a copy, were all caught in the same run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `fault_bench` | The comparator's inputs swapped in its schematic and layout | `startup_toggles`: 0 toggles at every corner |
+| `fault_layout` | The OTA's `sum_p` landed on the `sum_n` line of the modulator's channel | LVS of `modulator` |
+| `fault_model` | The DAC's d = 0 level of `bp_n` taken from `vrefn`, in schematic and layout | `model_agree`: 44.8 % |
+| `fault_logic` | `coefgen`'s frame end compares k with the live `osr_sel` | `decim_bench`: 7 080 wrong codes |
 
 The whole-pixel codes of the same run, one frame a decade (frame 0 is a lead-in frame at 10 pA and is not
 judged), are below (extracted core, schematic photoreceptor). Full scale at OSR 256 is 172 608.
@@ -100,7 +118,7 @@ photoreceptor's, which off-chip correction removes and the specification does no
 ![Photoreceptor output against photocurrent at every corner, with the modulator's window](doc/vpix_sweep.png)
 ![Whole-pixel OSR 256 codes against photocurrent, corners and mismatch samples](doc/pixel_codes.png)
 
-The plots are drawn by `doc/plots.py` from the same run's logs (`make plots`).
+The plots are drawn by `doc/plots.py` from the same run's logs and from `make sweep` (`make plots`).
 
 ### Power and area by block
 
@@ -110,14 +128,14 @@ photoreceptor, in the run above). `ib` is drawn from the core's supply through t
 
 | Block | Power (uW) | Design currents |
 |---|---|---|
-| Photoreceptor (follower and its current source) | POWER_PR | 20 nA |
-| Modulator core (OTA with its bias and `ib`, comparator, clock inverters, switches) | POWER_CORE | 80 nA tail, 2 x 40 nA branches, 2 x 20 nA bias, 20 nA `ib` |
-| Analog total (specification 1.2 uW, stretch 0.7 uW) | POWER_TOTAL | |
+| Photoreceptor (follower and its current source) | 0.036 | 20 nA |
+| Modulator core (OTA with its bias and `ib`, comparator, clock inverters, switches) | 0.481 | OTA: 80 nA tail, two 40 nA output branches, the bias network with `ib` |
+| Analog total (specification 1.2 uW, stretch 0.7 uW) | 0.517 | |
 
 | Block | Area (um²) | From |
 |---|---|---|
 | Modulator core, drawn (integrator, OTA, comparator, DAC and the channel between them) | 33 731 | `signoff/core.toml`, the cell's bounding box |
-| `pixel_logic`, routed (decimator and readout stage) | LOGIC_AREA | `decim_flow`, standard cells without taps and fillers |
+| `pixel_logic`, routed (decimator and readout stage) | 2 849 | `decim_flow`, standard cells without taps and fillers |
 | Photoreceptor and photodiode | not drawn | |
 
 The plan expected about 45 x 45 um for the whole pixel. The drawn core and the logic are each larger than
@@ -144,12 +162,15 @@ correction removes.
 
 ### Run time
 
-In the same run the pixel bench on the extracted core cost 937 s of ngspice analysis time for its
-1792 cycles at tt (0.52 s a cycle) and 372 349 time points, with every core of the machine busy. That is over
-the plan's budget of 0.18 s a cycle (the schematic took 0.139 s), because the extraction adds about 700
-coupling capacitors, which makes each time point about three times dearer, and the breakpoints around the
-decimator's burst add about 16 % more points. The bench's `minutes` is 45. The whole `make test` took
-46 minutes on 8 cores, against the 30 minutes CI aims at.
+In the same run the pixel bench on the extracted core cost 437 to 489 s of ngspice analysis time for
+its 1792 cycles (471 s at tt, 0.26 s a cycle, 372 349 time points), with eight runs sharing the 8 cores.
+That is over the plan's budget of 0.18 s a cycle (the schematic took 0.139 s), because the extraction adds
+about 700 coupling capacitors, which makes each time point dearer, and the breakpoints around the
+decimator's burst add about 16 % more points. The agreement bench's transistor run, the same deck at the
+default tolerance, cost 908 s (513 413 points). The whole `.ci/run` took 47.5 minutes on 8 cores, against
+the 30 minutes CI aims at: the pixel configuration's rows took 27.7 minutes, its planted faults
+12.3 minutes (the model fault reruns the agreement bench), and the tests of the measurement code about
+5 minutes.
 
 ## Peak SNR from the model
 
@@ -174,7 +195,42 @@ photocurrents from 10 pA to 1 uA, 16 frames each after one discarded: each point
 referred to the input by the ideal gain (FS/2ΔVR) and pooled in rms, and the span is vpix(10 pA) −
 vpix(1 uA). The noise is an estimate from `.noise`, because ngspice's transient carries none.
 
-MODEL_TABLE
+The `model` bench at every corner, in the run of the Results section (model, with its parameters from
+the extracted core and the schematic photoreceptor at that corner; noise estimated from `.noise`):
+
+| Corner | PSNR 1024 (dB) | PSNDR 1024 | PSNR 256 (dB) | PSNDR 256 | Span (mV) | Dead zone (uV) | OTA gain (dB) | Offset (mV) | kT/C (mV) | OTA white (mV) | OTA 1/f at 1 Hz (V²/Hz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 76.0 | 75.4 | 70.4 | 69.8 | 340 | 26 | 73.0 | 7.79 | 0.93 | 0.43 | 2.45e-10 |
+| ss_cold | 75.7 | 75.1 | 70.0 | 69.3 | 313 | 32 | 71.2 | 6.70 | 0.80 | 0.41 | 2.50e-10 |
+| ff_hot | 76.1 | 75.6 | 70.5 | 69.8 | 365 | 22 | 74.5 | 9.64 | 1.10 | 0.45 | 2.40e-10 |
+| fs_hot | 76.1 | 75.5 | 69.8 | 68.9 | 365 | 37 | 69.9 | 8.53 | 1.00 | 0.45 | 2.56e-10 |
+| sf_cold | 75.7 | 75.1 | 67.8 | 67.5 | 312 | 27 | 72.7 | 6.70 | 0.88 | 0.41 | 2.46e-10 |
+
+The worst corner is sf_cold at both rates (75.71 dB at OSR 1024, 67.81 dB at OSR 256), against the
+specification's 61 and 48 dB and the stretch of 70 dB at OSR 1024. The kT/C, OTA white and offset columns
+are input-referred per sample. The shares of the noise at sf_cold, each source through the decimation
+window on its own, pooled over the 21 photocurrents like the code spread:
+
+| Source | OSR 1024 (uV rms) | Share | OSR 256 (uV rms) | Share |
+|---|---|---|---|---|
+| kT/C of the sampling and transfer switches | 29.3 | 34 % | 59.3 | 51 % |
+| OTA, white | 13.5 | 7 % | 29.8 | 13 % |
+| OTA, 1/f | 27.3 | 29 % | 27.3 | 11 % |
+| Photoreceptor, low-pass (photocurrent and log load shot noise) | 9.8 | 4 % | 22.8 | 8 % |
+| Photoreceptor, 1/f (follower) | 21.5 | 18 % | 20.2 | 6 % |
+| Photoreceptor, white rest (follower) | 13.8 | 7 % | 27.5 | 11 % |
+| Spread of the codes | 51.2 | | 127.1 | |
+
+At OSR 1024 the sources add up to the codes' spread. At OSR 256 they add up to 83 uV, and the rest of
+the 127 uV is the quantization's own pattern at a DC input, which the short window does not average
+away. Flicker does not fall with the rate, so it is a larger share at OSR 1024. Each OSR 1024 run of the
+model took 69 to 85 s of Icarus time and each OSR 256 run 15 to 19 s.
+
+The photoreceptor's noise deck injects the photocurrent's shot noise, which an ideal current source
+lacks. Even so its noise at 10 pA is only 0.67 (tt) to 0.78 (ff_hot) of 4q(nUT)²/I with the dark
+current counted, because the kit's model gives the log load about half the 2qI channel noise of weak
+inversion. The project's row `pr_shot_noise` is open for it (`doc/failures.rst`). Raising the
+photoreceptor's low-pass noise to the full amount would cost about 0.1 dB.
 
 ![Model: span over each photocurrent's code spread at both rates, every corner](doc/model_snr.png)
 ![Model at tt, OSR 1024: each noise source through the decimation window against photocurrent](doc/model_noise.png)
@@ -190,11 +246,49 @@ The `agree` bench runs the pixel bench's own deck at the default tolerance (the 
 `reltol = 3e-3`) and the model with its noise off, on the same seven frames, and compares the six judged
 OSR 256 codes. The specification allows 1.5 % of full scale, 2589 LSB or about 10.5 mV at the input.
 
-AGREE_TABLE
+| Photocurrent | Transistors | Model | Difference (LSB) | Difference (% of full scale) |
+|---|---|---|---|---|
+| 10 pA | 41 601 | 40 323 | 1 278 | 0.74 |
+| 100 pA | 56 774 | 55 543 | 1 231 | 0.71 |
+| 1 nA | 72 771 | 71 487 | 1 284 | 0.74 |
+| 10 nA | 89 053 | 87 842 | 1 211 | 0.70 |
+| 100 nA | 106 154 | 105 063 | 1 091 | 0.63 |
+| 1 uA | 125 194 | 124 157 | 1 037 | 0.60 |
+
+The worst difference is 0.744 % of full scale, at 1 nA (`agree`, tt, extracted core and schematic
+photoreceptor for the transistors, the model with its parameters from the same corner). The budget of
+the difference, at 247 LSB a millivolt:
+
+| Term | Size | How it is held |
+|---|---|---|
+| Photoreceptor transfer | 12 uV, 3 LSB | The model interpolates the DC sweep itself. Every other point interpolated from its neighbours misses by at most 12 uV at tt (row `model_transfer`, 500 uV). |
+| Core offset | 7.79 mV, 1 920 LSB | Carried into the model from the mid-scale run of the extracted modulator. Left out, the difference would be about 1.9 %. |
+| Simulator tolerance | up to 1 105 LSB | The transistor run uses the default tolerance. The pixel bench's `reltol = 3e-3` gives codes up to 1 105 LSB away from it (10 pA, tt). |
+| What is left | 1 040 to 1 280 LSB | The model reads 4 to 5 mV low at every point, with the same sign. The mid-scale run drives the input through the references' 1 kohm, while in the pixel the follower drives it, and the integrator's two inputs move different charge (rows `cap_ratio_pos` and `cap_ratio_neg`). Neither has been separated yet. |
 
 ### Long records
 
-SWEEP_TEXT
+`make model OSR=1024` and `make model OSR=256`, run in the working tree at the commit of the Results
+section, gave 76.01 and 70.39 dB at tt, the same as the sign-off's tt run, in 70 and 21 s of Icarus time.
+`make decim` gave the same figures as the sign-off's `decim` and `decim_flow` benches.
+
+`make sweep` runs the model's long records at tt into `build/sweep/` (model, run in the same working
+tree, with the same block simulations as the sign-off's `model` bench):
+
+- Peak SNR against photocurrent: each of the 21 photocurrents on its own gives 73.3 to 78.7 dB at
+  OSR 1024 (lowest at 316 pA) and 68.0 to 73.2 dB at OSR 256, against the pooled 76.0 and 70.4 dB. A
+  spread taken over 16 frames is uncertain by about 18 % (1.5 dB) on its own, so much of the scatter
+  between neighbouring points is statistical. `doc/model_snr.png` shows the same figure from the
+  sign-off's `model` runs at every corner.
+- The whole transfer, noise off, 20 photocurrents a decade at OSR 256: the codes follow a straight line
+  in ln(iph) of 67.4 mV a decade within 9.1 mV (largest at 1 uA), because the photoreceptor's slope rises
+  from 57 mV a decade at 10 pA to 76 mV at 1 uA. The codes rise at every step.
+- Dead zones at the idle tones of densities 1/4, 1/3, 1/2, 2/3 and 3/4, noise and offset off, 61 inputs
+  5 uV apart around each, each held for 4 frames at OSR 1024: the runs of equal codes are 0 to 90 uV wide
+  (90 uV at mid-scale). A hold of 4096 cycles can't tell runs under about ΔVR/4096 = 85 uV from the
+  frame's own length, so these records only bound the zones. At tt, p puts the mid-scale zone at 26 uV.
+
+![Model at tt, noise off: codes around the five idle tones](doc/dead_zones.png)
 
 ## The drawn core
 
@@ -271,15 +365,21 @@ decimator with a reference of the window, code = Σ c[k] d[k] from the formula, 
 streams at both rates, all ones, all zeros, and `osr_sel` changed at k = 600, at k = 100 and in reset.
 `tb/decim_reset_tb.sv` asserts reset with random inputs and X on the data inputs, with the clock running
 and stopped, and counts unknown output bits. `tb/column_tb.sv` reads out two columns of four pixels in
-turn and counts clock edges in the unselected column. In the run of the Results section: LOGIC_RESULT.
+turn and counts clock edges in the unselected column. In the run of the Results section it found no wrong
+code in 15 decimator frames and 4 column frames, no unknown output bit after reset, and no clock edge in
+the unselected column.
 
 `flow/run.sh` (the `decim_flow` bench) takes `pixel_logic` through the kit's stock OpenROAD flow on
-`sky130hd` at the serial clock (589.6 ns), with timing after routing at the slow (ss, 100 C, 1.60 V) and
-fast (ff, −40 C, 1.95 V) libraries and a 5 % derate. In the same run: FLOW_RESULT. That is far over the
-600 um² that the plan estimated for the decimator. Its 42 flip-flops with reset take about 1050 um²
-alone, and the readout adds 22 flip-flops, 20 multiplexers and the gate. The readout register repeats
-`decim_pixel`'s `code` register, and loading it from the accumulator would save about 650 um², which
-has not been tried.
+`sky130hd` at the serial clock (589.6 ns), with timing after routing at the kit's slow (ss, 100 C,
+1.60 V) and fast (ff, −40 C, 1.95 V) libraries and a 5 % derate. The kit has no library at 1.98 V. In
+the same run the logic routed with no violation (routing DRC, antennas, slew, capacitance and fanout all
+0), with a worst setup slack of 175.07 ns (slow) and a worst hold slack of 0.102 ns (fast, just over the
+flow's hold margin of 0.1 ns). It takes 249 cells and 2 849 um² of standard cells, far over the 600 um²
+that the plan estimated for the decimator. In a development run of the same flow on `decim_pixel` alone,
+its 42 flip-flops with reset took 1 051 of its 1 669 um² after synthesis, so the estimate can't be met
+with this library's flip-flops. The readout adds 22 flip-flops, 20 multiplexers and the gate. Its
+register repeats `decim_pixel`'s `code` register, and loading it from the accumulator instead would save
+roughly 20 flip-flops and their multiplexers, which has not been tried.
 
 ## Crossed corners
 
@@ -333,8 +433,9 @@ sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, th
 | `make plots` | The datasheet's plots and the layout picture from the last sign-off run and `make sweep`, installing matplotlib and KLayout's Python module if they are missing. |
 
 `signoff` judges what the project has built. Its last line is the verdict. Only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI accepts it
-while the specification is not fully built. Any other verdict fails CI.
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason,
+and CI accepts it so that the open rows stay printed and run. Any other verdict fails CI. The pixel and
+the core are OPEN today (see Results), and no release can be cut from either while a row is open.
 
 ## Pixel ports
 
@@ -414,7 +515,7 @@ millivolt-level hysteresis (see `doc/failures.rst`).
 | `ota_ac` | OTA in its real feedback network in the phi1 and the phi2 configuration at both window ends: DC gain, differential and common-mode phase margin (Tian's double injection), and the operating point. |
 | `integ_step` | The modulator's largest steps at both window ends: settling to 0.1 %. |
 | `startup` | Supply ramp with every capacitor discharged, 128 cycles: end-of-phi2 common mode, and a check that the loop is alive. |
-| `power` | Analog power at 1 nA, averaged over 32 whole cycles. `ib` is drawn from the pixel's own vdd through its diode, so I(vdd) includes it once. |
+| `power` | Analog power at 1 nA, averaged over 32 whole cycles, with the photoreceptor on a supply of its own so the power splits by block. `ib` is drawn from the core's vdd through its diode, so I(vdd) includes it once. |
 | `cap_ratio` | The integrator alone in its transfer phase: the charge that each bottom plate and each output moves into held summing nodes, so Cs/Ci with the wiring. |
 | `dac_level` | The DAC alone with two sampling units on each plate: the plates' distance from their references at the end of phi2, for both values of `d`. |
 | `cmp_check` | The comparator alone at the modulator's clock: eight decisions alternating ±1 mV about `vocm`, with the DAC's switches on `q`. |
