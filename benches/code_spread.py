@@ -9,7 +9,7 @@ from pixel_codes import CODES_FILE, CURRENTS, CodesError, read_codes
 
 
 def decade_codes(folder):
-    """Codes of frames 1 to 6 of one run; frame 0 is the lead-in frame."""
+    """Codes of frames 1 to 6 of one run; frame 0 only lets the loop settle and is not read."""
     records = read_codes(os.path.join(folder, CODES_FILE))
     needed = len(CURRENTS) + 1
     if len(records) < needed:

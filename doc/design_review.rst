@@ -136,7 +136,7 @@ which simulates the core as extracted from its layout, and the tests are those o
      - The model fault takes the d = 0 level of ``bp_n`` from ``vrefn``, in ``cells/fbsw.spice`` and
        ``layout/fbsw.tcl`` together, rebuilt with ``make gds``.
      - ``fault_model`` in ``signoff/pixel.toml``, which must fail ``model_agree``. In the run of the
-       README's Results section the faulted copy read 44.8 %: the transistor codes are 0 from 10 pA to
+       README's Results section the faulted copy (model against the extracted core with the faulted DAC) read 44.8 %: the transistor codes are 0 from 10 pA to
        10 nA, and the model, which takes the faulted core's mid-scale offset (−336 mV), reads 0 at
        every point.
    * - 16
@@ -147,7 +147,7 @@ which simulates the core as extracted from its layout, and the tests are those o
        model carries the core's input offset from a 64-cycle mid-scale run of the extracted modulator.
        The agreement's transistor run is the pixel deck at the default tolerance.
      - ``agree`` at tt in CI, with the budget and its figures in the README. In the same run the worst
-       difference was 0.744 % (1 284 LSB, at 1 nA). Without the carried offset (7.79 mV) it would have
+       difference between the model and the extracted core (schematic photoreceptor) was 0.744 % (1 284 LSB, at 1 nA). Without the carried offset (7.79 mV) it would have
        been about 1.9 %.
    * - 17
      - serious
@@ -163,6 +163,6 @@ which simulates the core as extracted from its layout, and the tests are those o
        copied by a current-controlled source.
      - The ``model`` bench prints ``pr_shot_ratio``, the PSD at ``vpix`` at 10 pA against
        4q(nUT)²/I with nUT from the transfer's slope, and the project's row ``pr_shot_noise`` holds it
-       to 0.85 to 1.15 at every corner. The row is open: with the dark current counted the
-       ratio is 0.67 (tt) to 0.78 (ff_hot), because the kit's model gives the log load about half the 2qI
+       to 0.85 to 1.15 at every corner. The row is open: in the same run, on the photoreceptor's
+       schematic with the dark current counted, the ratio is 0.67 (tt) to 0.78 (ff_hot), because the kit's model gives the log load about half the 2qI
        channel noise of weak inversion (``doc/failures.rst``).

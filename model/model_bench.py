@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The model's command bench: block simulations at the corner, then the model at both rates."""
 
+import dataclasses
 import math
 import os
 import sys
@@ -149,6 +150,12 @@ def sweep(params_path, folder, record):
         run = modelrun.run(params, segments, folder / f"zone_{density:.3f}", osr=ZONE_OSR, noise=(), seed=1)
         for records in figures.segments(run.frames, "u").values():
             rows.append([density, records[0].input, records[-1].code])
+
+        # the run of equal codes around the tone, with u counted in steps from its centre
+        centred = [dataclasses.replace(frame, input=(frame.segment - ZONE_POINTS) * ZONE_STEP)
+                   for frame in run.frames]
+        zone = figures.dead_zone(centred, ZONE_OSR)
+        print(f"zone_{round(1000 * density)}_uv = {zone.width_v * 1e6:.1f}")
     write_table(record / "dead_zones.txt", ["density", "u_v", "code"], rows)
 
 

@@ -272,8 +272,9 @@ the difference, at 247 LSB a millivolt:
 section, gave 76.01 and 70.39 dB at tt, the same as the sign-off's tt run, in 70 and 21 s of Icarus time.
 `make decim` gave the same figures as the sign-off's `decim` and `decim_flow` benches.
 
-`make sweep` runs the model's long records at tt into `build/sweep/` (model, run in the same working
-tree, with the same block simulations as the sign-off's `model` bench):
+`make sweep` runs the model's long records at tt into `build/sweep/`. The figures below come from a run
+of the model, with the same block simulations as the sign-off's `model` bench, in the working tree of
+the commit after the Results section's, which adds only the zone widths to what the sweep prints:
 
 - Peak SNR against photocurrent: each of the 21 photocurrents on its own gives 73.3 to 78.7 dB at
   OSR 1024 (lowest at 316 pA) and 68.0 to 73.2 dB at OSR 256, against the pooled 76.0 and 70.4 dB. A
@@ -284,8 +285,9 @@ tree, with the same block simulations as the sign-off's `model` bench):
   in ln(iph) of 67.4 mV a decade within 9.1 mV (largest at 1 uA), because the photoreceptor's slope rises
   from 57 mV a decade at 10 pA to 76 mV at 1 uA. The codes rise at every step.
 - Dead zones at the idle tones of densities 1/4, 1/3, 1/2, 2/3 and 3/4, noise and offset off, 61 inputs
-  5 uV apart around each, each held for 4 frames at OSR 1024: the runs of equal codes are 0 to 90 uV wide
-  (90 uV at mid-scale). A hold of 4096 cycles can't tell runs under about ΔVR/4096 = 85 uV from the
+  5 uV apart around each, each held for 4 frames at OSR 1024 with the first not read: the runs of equal
+  codes around the tones of 1/4, 1/3, 1/2, 2/3 and 3/4 are 40, 0, 60, 0 and 30 uV wide (`zone_*_uv` in the
+  run's log). A hold of 4096 cycles can't tell runs under about ΔVR/4096 = 85 uV from the
   frame's own length, so these records only bound the zones. At tt, p puts the mid-scale zone at 26 uV.
 
 ![Model at tt, noise off: codes around the five idle tones](doc/dead_zones.png)
