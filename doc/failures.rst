@@ -192,3 +192,11 @@ OTA noise deck at a false operating point
    such loops in one deck and lands on the right point. Fix: the deck sets its outputs near their own
    values with a nodeset, and it now prints the output common mode and stops when it is more than
    20 mV from ``vocm``. At fs_hot it then reads 0.45 mV and 2.6e-10 V².
+
+Agreement bench lost its co-simulation in a folder with capitals
+   In a clean clone under a folder made by ``mktemp -d`` the agreement bench's transistor run never
+   started its decimator: ngspice lowercases the model line, so the absolute path of
+   ``decim_cosim.vvp`` no longer named the file, Icarus could not open it, and ngspice waited until the
+   sign-off would have timed it out. The earlier clones lay under all-lowercase paths. Fix: the bench
+   links the file into its run folder and names it ``./decim_cosim.vvp``, as signoff does for its own
+   decks, and it stops at once when the file is missing.

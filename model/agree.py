@@ -34,6 +34,13 @@ def transistor_deck(header, netlist):
         raise blocks.BlockError(f"{PIXEL_DECK} no longer includes the modulator's schematic once")
     text = text.replace(modulator, "")
 
+    # ngspice lowercases the model line, so the co-simulation's file is reached through a link in
+    # the run folder, as signoff does for its own decks.
+    cosim = '"$ROOT/build/decim_cosim.vvp"'
+    if text.count(cosim) != 1:
+        raise blocks.BlockError(f"{PIXEL_DECK} no longer names the co-simulation as {cosim}")
+    text = text.replace(cosim, '"./decim_cosim.vvp"')
+
     text = text.replace("$ROOT", str(blocks.ROOT))
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
@@ -41,6 +48,14 @@ def transistor_deck(header, netlist):
 
 def transistor_codes(folder, header, netlist):
     """Codes of frames 1 to 6 from the transistor pixel."""
+    model = blocks.ROOT / "build" / "decim_cosim.vvp"
+    if not model.is_file():
+        raise blocks.BlockError(f"{model} is missing: run make cosim")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "decim_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(model)
     blocks.run_deck("pixel", transistor_deck(header, netlist), folder)
     records = pixel_codes.read_codes(Path(folder) / pixel_codes.CODES_FILE)
     if len(records) < len(CURRENTS) + 1:

@@ -274,7 +274,8 @@ section, gave 76.01 and 70.39 dB at tt, the same as the sign-off's tt run, in 70
 
 `make sweep` runs the model's long records at tt into `build/sweep/`. The figures below come from a run
 of the model, with the same block simulations as the sign-off's `model` bench, in the working tree of
-the commit after the Results section's, which adds only the zone widths to what the sweep prints:
+commit 3ae2a73, whose model differs from that of the Results section's run only in the zone widths that
+the sweep prints:
 
 - Peak SNR against photocurrent: each of the 21 photocurrents on its own gives 73.3 to 78.7 dB at
   OSR 1024 (lowest at 316 pA) and 68.0 to 73.2 dB at OSR 256, against the pooled 76.0 and 70.4 dB. A
