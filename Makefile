@@ -7,6 +7,8 @@ SIGNOFF  ?= signoff
 MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# the Python that has KLayout's module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 RTL      := $(wildcard rtl/*.sv)
 RTL_TOPS := coefgen decim_pixel pixel_logic readout_column
@@ -40,10 +42,12 @@ rtl-check:
 # the modulator core's layout, drawn by Magic into build/layout
 gds: build/layout/modulator.gds
 
-build/layout/modulator.gds: $(wildcard layout/*.tcl)
+# capm.10, which neither sign-off deck checks, on every drawn cell
+build/layout/modulator.gds: $(wildcard layout/*.tcl) layout/capm_rule.py
 	@mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/capm_rule.py $(foreach cell,integrator ota comparator fbsw modulator,build/layout/$(cell).gds)
 
 # the core's DRC, LVS, extraction and its own benches
 layout: gds

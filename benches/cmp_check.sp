@@ -10,13 +10,18 @@ Rclk clk_src clk 1k
 Vphi2 phi2_src 0 PULSE(0 {vdd_dig} 9.635u 5n 5n 9.2u {period})
 Rphi2 phi2_src phi2 1k
 
-* +1 mV in even cycles and -1 mV in odd ones about vocm
-* Every decision goes against the last one, which is the hard case for any hysteresis. The input
-* changes in phi2, as the integrator's output does.
-Vinp inp_src 0 PULSE({vocm + delta/2} {vocm - delta/2} 12u 100n 100n {period - 100n} {2*period})
-Vinn inn_src 0 PULSE({vocm - delta/2} {vocm + delta/2} 12u 100n 100n {period - 100n} {2*period})
-Rinp inp_src inp 1k
-Rinn inn_src inn 1k
+* +1, +1, -1, -1 mV about vocm, repeated
+* Every decision follows one of each sign, so both the kick left by a 1 and by a 0 are met. The
+* input changes in phi2, as the integrator's output does.
+Vinp inp_src 0 PULSE({vocm + delta/2} {vocm - delta/2} {12u + period} 100n 100n {2*period - 100n} {4*period})
+Vinn inn_src 0 PULSE({vocm - delta/2} {vocm + delta/2} {12u + period} 100n 100n {2*period - 100n} {4*period})
+* Each input is driven as the OTA drives it in phi1: its closed-loop output resistance, 1/(beta gm)
+* with beta near 0.7 and gm near 0.55 uS, and its load, Ci in series with the floating summing node,
+* the common-mode sense capacitor and the wiring. The clock's kick lands on that load and is seen.
+Rinp inp_src inp 2.5meg
+Cinp inp 0 50f
+Rinn inn_src inn 2.5meg
+Cinn inn 0 50f
 
 Xcmp inp inn clk q qb vdd 0 comparator
 
@@ -39,7 +44,7 @@ XMdp q_load q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 .tran 1n {8*period} 0 20n
 
 .control
-save v(clk) v(q) v(qb) v(vdd)
+save v(clk) v(q) v(qb) v(vdd) v(inp) v(inn)
 run
 
 * midpoints of every time step
@@ -55,6 +60,8 @@ let qb = v(qb)
 let clk_low = ((clk[1,n-1] + clk[0,n-2])/2) lt half
 let qm = (q[1,n-1] + q[0,n-2])/2
 let qbm = (qb[1,n-1] + qb[0,n-2])/2
+let inpm = (v(inp)[1,n-1] + v(inp)[0,n-2])/2
+let innm = (v(inn)[1,n-1] + v(inn)[0,n-2])/2
 
 * Each decision is timed from the clock's mid-swing to q's, so mismatch shows in it. From the
 * end of evaluation to the next clock edge q and qb must stay within 10 % of the supply of
@@ -63,12 +70,23 @@ let period = 18.87u
 let decisions = 8
 let errors = 0
 let worst_ns = 0
+let kick = 0
+let kick_diff = 0
 let want = 1
 let k = 0
 while k < decisions
   let start = k*period
   let before_edge = (tm ge start) * (tm lt start + 9.3u)
   let t_clk = start + mean(before_edge*clk_low*dt)*length(dt)
+
+  * kick: largest move of each input and of their difference within 100 ns of the clock's rise
+  let settled = (tm ge t_clk - 60n) * (tm lt t_clk - 10n)
+  let inp_before = mean(settled*inpm)/mean(settled)
+  let inn_before = mean(settled*innm)/mean(settled)
+  let kicking = (tm ge t_clk) * (tm lt t_clk + 100n)
+  let kick = max(kick, vecmax(kicking*abs(inpm - inp_before)))
+  let kick = max(kick, vecmax(kicking*abs(innm - inn_before)))
+  let kick_diff = max(kick_diff, vecmax(kicking*abs(inpm - innm - inp_before + inn_before)))
 
   let sign = 2*want - 1
   let evaluating = (tm ge t_clk) * (tm lt t_clk + 9u)
@@ -86,10 +104,16 @@ while k < decisions
   let errors = errors + wrong
   echo "decision $&k ($&sign mV): $&delay_ns ns, q off its rail by $&q_miss V, qb by $&qb_miss V"
 
-  let want = 1 - want
+  if k - 2*floor(k/2) > 0.5
+    let want = 1 - want
+  end
   let k = k + 1
 end
 echo "errors = $&errors"
 echo "decision_ns = $&worst_ns"
+let kick_mv = 1000*kick
+let kick_diff_mv = 1000*kick_diff
+echo "kick_mv = $&kick_mv"
+echo "kick_diff_mv = $&kick_diff_mv"
 .endc
 .end

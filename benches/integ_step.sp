@@ -54,13 +54,13 @@ XMdp d_load d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 .tran 5n {52*period} 0 20n
 .control
-save v(xmod.out_p) v(xmod.out_n) v(xmod.sum_p) v(xmod.sum_n) v(phi2) v(vpix) v(vpos) v(xmod.xota.tail) v(vdd)
+save v(xmod.out_p) v(xmod.out_n) v(xmod.sum_p) v(xmod.sum_n) v(phi1) v(phi2) v(vpix) v(vpos) v(xmod.xota.tail) v(vdd) v(vocm)
 run
 * The tail is an inner net of the OTA, whose name differs between the schematic and an
 * extraction, so it is written under a name of its own.
 let ota_tail = v(xmod.xota.tail)
 set wr_singlescale
 set wr_vecnames
-wrdata integ_step.txt v(xmod.out_p) v(xmod.out_n) v(xmod.sum_p) v(xmod.sum_n) v(phi2) v(vpix) v(vpos) ota_tail v(vdd)
+wrdata integ_step.txt v(xmod.out_p) v(xmod.out_n) v(xmod.sum_p) v(xmod.sum_n) v(phi1) v(phi2) v(vpix) v(vpos) ota_tail v(vdd) v(vocm)
 .endc
 .end

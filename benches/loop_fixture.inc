@@ -44,14 +44,14 @@ XMpr pr_drain ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd
 Vpr pr_drain 0 {vmid}
 
 * wiring between the leaves, as the extracted modulator has it
-* Each leaf brings its own wiring with its extraction. The channel that joins them adds about
-* 4 fF on each summing node, 11 fF on each output and 14 fF on each bottom-plate node.
-Csum_p fsum_p 0 4f
-Csum_n fsum_n 0 4f
-Cout_p out_p 0 11f
-Cout_n out_n 0 11f
-Cbp_p bp_p 0 14f
-Cbp_n bp_n 0 14f
+* Each leaf brings its own wiring with its extraction. The modulator's wires between them add about
+* 0.6 fF on each summing node, 4.9 fF on each output and 1.2 fF on each bottom-plate node.
+Csum_p fsum_p 0 0.6f
+Csum_n fsum_n 0 0.6f
+Cout_p out_p 0 4.9f
+Cout_n out_n 0 4.9f
+Cbp_p bp_p 0 1.2f
+Cbp_n bp_n 0 1.2f
 
 * loop break at the OTA inputs
 Vbreak_p fsum_p isum_p dc 0 ac {dm_v} 0

@@ -12,13 +12,11 @@ XMbc vbnc vbnc vbn vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=1
 * NMOS unit, 20 nA; the sinks are copies of it, since a wider sink runs at another threshold
 XMbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, four units for 80 nA
-* The drawn core's wiring loads each output with about 60 fF, three times the first estimate,
-* so the pair and the output branches run at twice the bias unit to settle in time.
+* tail, 49 nA: two units and a unit of twice the length (0.43 to 0.47 of a unit)
+* The OTA runs at 1.25 times its first bias, so the largest step settles in 3 us with the drawn wiring.
 XMt1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMt2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMt3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMt4 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, lvt for tail headroom at 0.625 V input, 10 um2 each for flicker
 * The well sits on vdd: body effect holds the pair's source above the folding nodes
@@ -26,15 +24,13 @@ XMt4 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XMip fold_n sum_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XMin fold_p sum_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
-* NMOS sinks, 80 nA each, four copies of the diode
+* NMOS sinks, 53 nA each: two copies of the diode and one of twice its length
 XMsp1 fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsp2 fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsp3 fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsp4 fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp3 fold_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsn1 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsn2 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsn3 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsn4 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsn3 fold_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascodes, narrow to keep the folding nodes low for the input pair at 0.275 V
 XMcnp out_p vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -44,13 +40,14 @@ XMcnn out_n vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.15 as=0.
 XMcpp out_p ib top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcpn out_n ib top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* top sources, two unit copies a side, gates on the common-mode feedback node
-* The feedback settles with cmfb at the bias gate, so each side must carry its 40 nA branch
-* current there. With one unit a side the output common mode sat 39 mV under vocm.
-XMpp1 top_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpp2 top_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpn1 top_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpn2 top_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* top sources, about 28 nA a side: one unit on the bias gate, the rest on cmfb
+* With the whole source on cmfb its gates loaded the node with about 0.3 pF, so the 10 fF sense
+* capacitors moved it too little and the output common mode rose 40 mV in phi2 at ff_hot. The fixed
+* part is a whole unit, because a narrower PMOS here runs 10 to 20 % away from W/L.
+XMpf_p top_p ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpc_p top_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpf_n top_n ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpc_n top_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clock complements
 XI1n phi1_b phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -68,6 +65,10 @@ XCrp rp_out rp_gate sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCrn rn_out rn_gate sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 * refresh switches, minimum transmission gates
+* At cmfb's level the PMOS halves hardly conduct, so the NMOS halves' channel charge is left on cmfb
+* when phi1 falls. That 0.4 fC on the 20 fF of sense capacitance put the output common mode 22 mV high
+* through phi2. One NMOS dummy on cmfb, turned on by phi1_b, takes it back.
+XD2 cmfb phi1_b cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1pn rp_out phi1 out_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1pp rp_out phi1_b out_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS2pn rp_gate phi1 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

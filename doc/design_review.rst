@@ -166,3 +166,87 @@ which simulates the core as extracted from its layout, and the tests are those o
        to 0.85 to 1.15 at every corner. The row is open: in the same run, on the photoreceptor's
        schematic with the dark current counted, the ratio is 0.67 (tt) to 0.78 (ff_hot), because the kit's model gives the log load about half the 2qI
        channel noise of weak inversion (``doc/failures.rst``).
+   * - 19
+     - serious
+     - The switched-capacitor common-mode feedback was weak in phi2: at ff_hot the output common mode
+       ended phi2 41 to 47 mV above ``vocm``, and ``ota_ocm`` could not see it because its fixture
+       holds ``cmfb`` through an inductor.
+     - Each top source is one whole bias unit on the bias gate and a smaller part (w = 1 um,
+       l = 8 um) on ``cmfb``. An NMOS dummy on ``cmfb``, switched by ``phi1_b``, takes back the
+       refresh switches' channel charge, which had put the common mode 22 mV high through phi2.
+     - ``integ_step`` prints the output common mode at the end of phi1 and of phi2 at both window ends,
+       and the project's row ``integ_cm`` holds it within 20 mV of ``vocm`` at every corner: @CM@.
+   * - 20
+     - serious
+     - ``integ_settle`` read 3.95 us at ff_hot only because an in-phase drift of 0.198 mV crossed the
+       0.1 % band after linear settling had ended.
+     - As case 19, and the drawing's own repairs (case 21).
+     - ``integ_step`` prints the linear settling time (against a line fitted to the phase's second
+       half) and that line's drift beside the locked figure, and the row ``integ_settle_mismatch`` runs
+       8 fixed-seed mismatch samples at ff_hot against 3 us: @MISMATCH@.
+   * - 21
+     - serious
+     - With the first bias and the wiring budgets lumped, settling was 2.41 to 2.83 us on the schematic,
+       and extraction adds to it.
+     - The first compact drawing at the first bias settled in up to 3.29 us, so the OTA runs at about
+       1.25 times it (tail 49 nA, branches about 28 nA), and the wiring was redrawn to its budgets.
+     - ``integ_step`` at every corner on the extraction, row ``integ_settle_pitch`` (3 us): @SETTLE@;
+       ``power`` at tt: @POWER@.
+   * - 22
+     - serious
+     - Rewriting the layout scripts leaves the planted faults' patches with nothing to apply to.
+     - The patches were written again against the new scripts, as the same slips: the comparator's
+       inputs crossed inside its cell, the DAC's d = 0 level of ``bp_n`` from ``vrefn`` (both in schematic
+       and layout), and the OTA's ``sum_p`` wire landed on the integrator's ``sum_n`` port in the
+       modulator's wire list.
+     - The faults check of ``signoff/pixel.toml`` and ``signoff/core.toml`` in CI: @FAULTS@.
+   * - 23
+     - moderate
+     - The comparator's clock moved the OTA outputs by 25 to 60 mV at the decision, unequally, and
+       ``cmp_check`` drove its inputs through 1 kohm, so it never saw the kick.
+     - The comparator is drawn mirrored about its tail with ``clk`` on the axis (0.042 and 0.031 fF
+       into ``inp`` and ``inn``). ``cmp_check`` drives each input through the OTA's closed-loop output
+       resistance and load (2.5 Mohm and 50 fF) with +1, +1, −1, −1 mV, so each sign follows each.
+     - ``cmp_check`` prints the kick at its inputs and ``cmp_errors`` counts wrong decisions: @CMP@.
+       ``integ_step`` prints the kick at the OTA outputs in the modulator: @KICK@.
+   * - 24
+     - moderate
+     - At 10 pA and sf_cold ``pd`` ended each phi1 0.3 to 1.4 mV above its DC value, depending on the
+       last bits, through ``vneg``'s 6.6 fF to ``bp_p`` and 6.8 fF to ``vpos``.
+     - ``vneg`` leaves the integrator on its own edge with no clock crossing it: 1.3 fF in all, 0.011 fF
+       to ``vpos`` and none to ``bp_p``.
+     - The bench ``pr_memory`` (schematic photoreceptor on the drawn modulator, 10 pA, 48 cycles, every
+       corner) prints ``pd``'s distance from DC after a 1 and after a 0, and the row ``pr_memory``
+       holds it to 0.5 mV: @MEMORY@. It is open (``signoff/pending``): the bottom plate's own charge is
+       what is left.
+   * - 25
+     - moderate
+     - ``cap_ratio`` drove the DAC plates and the outputs in phase, which adds the cross-side couplings.
+     - The bench drives both differentially, as the modulator does, and prints the in-phase reading
+       too.
+     - ``cap_ratio`` at every corner: @CAP@.
+   * - 26
+     - moderate
+     - Gating the accumulator's clock to its 20 active cycles would also remove the frame strobe's edge,
+       which clears it.
+     - To be done with the logic at pitch: the clock is enabled in the active cycles and at the strobe.
+     - Not built yet; ``decim_bench`` and the reset test will cover it.
+   * - 27
+     - moderate
+     - With the MIM array over the OTA, rule capm.10 leaves room only for an n-well that encloses a unit
+       whole, and neither sign-off deck checks it.
+     - The array sits beside the OTA. Only metal2 runs under any unit.
+     - ``layout/capm_rule.py`` checks capm.10 on every built cell in ``make gds`` and fails the build on
+       any edge of n-well, diffusion, tap, poly, li1 or metal1 inside a capacitor; all five cells are
+       clean.
+   * - 28
+     - moderate
+     - CI could not reach 30 minutes while the model fault reran the agreement's transistor run.
+     - The model fault is caught on the model's own figure of the core's offset (the project's row
+       ``model_offset``, ±100 mV), and the new cases run in short benches of their own.
+     - ``.ci/run`` wall time in the README: @CI@.
+   * - 29
+     - minor
+     - A plain n-well photodiode extracts as about 12 fF on ``pd`` beside the kit model's 34 fF.
+     - To be done with the drawn pixel.
+     - Not built yet.

@@ -200,3 +200,59 @@ Agreement bench lost its co-simulation in a folder with capitals
    sign-off would have timed it out. The earlier clones lay under all-lowercase paths. Fix: the bench
    links the file into its run folder and names it ``./decim_cosim.vvp``, as signoff does for its own
    decks, and it stops at once when the file is missing.
+
+The core at pitch
+-----------------
+
+These were met while the OTA was brought back to its first bias for the compact drawing. Figures come
+from ``signoff sim ... --schematic`` runs of ``ota_ac`` and ``integ_step`` with the wiring budget lumped
+on the modulator (12 fF a summing node, 25 fF an output), in development configurations not kept.
+
+Top-source split off by a narrow device
+   The first split put w = 3 um (three quarters of the w = 4 um unit) on the bias gate and w = 1 um on
+   ``cmfb``. In this kit a narrower PMOS runs well above its W/L (w = 3 um gives 0.89 of the unit,
+   w = 1 um gives 0.79), so the fixed part alone carried more than the branch needed and the common-mode
+   loop ran out of range: the output common mode sat 143 mV above ``vocm`` at fs_hot and the gain fell
+   to 62 dB. Fix: the fixed part keeps the unit's width and takes a longer channel (w = 4 um,
+   l = 6 um, 0.61 to 0.64 of the unit at every corner), and the ``cmfb`` part (w = 1 um, l = 8 um,
+   0.32 to 0.38) covers the rest.
+
+Output common mode high through phi2 after the split
+   With the split in place the output common mode ended phi1 within 7 mV of ``vocm`` but ended phi2
+   15 to 26 mV above it. When phi1 falls the NMOS halves of the refresh switches leave their channel
+   charge on ``cmfb`` (the PMOS halves hardly conduct at its level), and the loop restores ``cmfb`` by
+   moving the output common mode by that charge over the 20 fF of sense capacitance, about 0.4 fC, so
+   22 mV. A lighter ``cmfb`` node does not change this. Two NMOS dummies of the switch's size
+   overcorrected to −16 mV. Fix: one dummy on ``cmfb``, switched by ``phi1_b``. Both phase ends now sit
+   within 13 mV at every corner, and the largest step settles in 2.39 to 2.75 us.
+
+Settling over 3 us on the first compact drawing
+   With the OTA at its first bias the first hand-placed core settled its largest step in 2.78 to
+   3.29 us (worst at ff_hot, ``signoff sim signoff/pixel.toml integ_step`` on its extraction), against
+   the 3 us kept in hand at pitch. Its summing nodes carried 18.8 and 19.3 fF and its outputs 27.6 and
+   25.2 fF (``wiring`` bench), over the budgets of 12 and 25 fF, and the schematic with those loads
+   lumped settled in 2.72 us at ff_hot, so the extraction adds about a fifth. Fix: the OTA runs at about
+   1.25 times its first bias (tail 49 nA, branches about 28 nA) with integer copies of the bias units and
+   copies of twice their length (a longer copy keeps the unit's width, whose threshold the unit shares),
+   and the wiring was redrawn lighter (below).
+
+Common mode off after the bias change
+   At the new bias the branch needs about 28 nA, one whole unit on the bias gate and the rest on
+   ``cmfb``. The ``cmfb`` part sets where the loop settles, because the switched-capacitor loop holds
+   the output common mode at ``vocm`` plus ``cmfb``'s distance from the bias gate. With w = 1 um,
+   l = 6 um it gave +22 mV at the end of phi1 at ff_hot, with l = 10 um −30 mV at sf_cold (schematic with
+   the measured wiring lumped). l = 7 um kept both phase ends within 13.3 mV on that schematic, but on
+   the extraction the end of phi1 sat 24.6 mV high at ff_hot and fs_hot. Fix: l = 8 um, which puts
+   both phase ends within 14.3 mV of ``vocm`` at every corner on the extraction (``integ_step``).
+
+Summing nodes and drift on the first integrator drawing
+   With the first compact integrator and the OTA at the new bias, the largest step settled linearly in
+   2.46 us at ff_hot, but the locked figure read 3.26 to 3.49 us, because the low window end drifted
+   0.12 to 0.14 mV through the second half of phi2. The summing nodes carried 12.5 and 13.1 fF, and
+   ``vcmi`` coupled 0.22 and 0.79 fF into the two top plates. A second drawing lightened the wiring by
+   removing the dummy ring and moving both Cs units of a side to one column, which broke the
+   common-centroid map, so it was not kept. Fix: the third drawing keeps the 6 x 6 map with its ring and
+   takes the lighter wiring (no metal5, short summing-node runs on separate layers, small top-plate
+   contacts, ``vcmi`` moved off the summing nodes). On it the drift is 0.018 mV or less and the largest
+   step settles in 2.00 to 2.28 us at every corner (``integ_step``, development configuration on the same
+   layout).

@@ -10,7 +10,7 @@ if {[info exists env(CORE_CELLS)]} {
 
 file mkdir build/layout
 cd build/layout
-source $root/layout/draw.tcl
+source $root/layout/place.tcl
 
 # each cell keeps its generated devices in a folder of its own
 set failed 0
