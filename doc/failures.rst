@@ -256,3 +256,20 @@ Summing nodes and drift on the first integrator drawing
    contacts, ``vcmi`` moved off the summing nodes). On it the drift is 0.018 mV or less and the largest
    step settles in 2.00 to 2.28 us at every corner (``integ_step``, development configuration on the same
    layout).
+
+Hand-placed comparator off by a millivolt at sf_cold
+   The comparator was drawn again, mirrored about its tail with ``clk`` up the axis (0.042 and 0.031 fF
+   into ``inp`` and ``inn``, against 0.16 and 3.11 fF before), and ``cmp_check`` now drives its inputs
+   through the OTA's output resistance and load, with each sign after each. It resolves +-1 mV at tt,
+   ss_cold, ff_hot and fs_hot, but at sf_cold it decides every +1 mV input low (4 errors in 8), with
+   1.2 mV between the kicks on its two inputs (``signoff run signoff/core.toml``). With the first
+   drawing's attempts above this is the third layout that misses the row, which stays open. The loop
+   shapes the comparator's offset, so it only shifts the integrator's swing.
+
+Photoreceptor memory left after the coupling was cut
+   ``vneg`` no longer runs beside ``bp_p`` or ``vpos`` (1.3 fF in all, 0.011 fF to ``vpos``), but
+   ``pr_memory`` still finds ``pd`` 0.7 to 0.9 mV above its DC value at the end of phi1 at 10 pA, and
+   0.4 to 0.9 mV after a 0 and after a 1 at sf_cold (schematic photoreceptor on the drawn modulator).
+   Each phi1 joins ``vpix`` to a bottom plate that holds the last DAC level, Cs and about 10 fF of the
+   plate's own wiring, and the follower passes part of that kick to ``pd`` through its gate. The row
+   ``pr_memory`` (0.5 mV) stays open until the photoreceptor is drawn with the pixel.

@@ -43,16 +43,8 @@ proc draw_comparator {} {
 
     # well and taps
     place::rect nwell 0 $p_y $width $height
-    place::rect psubdiff 0.2 0.125 [expr {$width - 0.2}] 0.435
-    place::rect psubdiffcont 0.3 0.195 [expr {$width - 0.3}] 0.365
-    place::rect locali 0.2 0.195 [expr {$width - 0.2}] 0.365
-    place::rect nsubdiff 0.2 5.65 [expr {$width - 0.2}] 5.95
-    place::rect nsubdiffcont 0.3 5.715 [expr {$width - 0.3}] 5.885
-    place::rect locali 0.2 5.715 [expr {$width - 0.2}] 5.885
-    for {set x 0.6} {$x < $width - 0.5} {set x [expr {$x + 0.9}]} {
-        place::cut mcon $x 0.28
-        place::cut mcon $x 5.80
-    }
+    place::tap p 0.2 [expr {$width - 0.2}] 0.28
+    place::tap n 0.2 [expr {$width - 0.2}] 5.80 0.15
 
     # supply rails
     place::port vss metal1 0 0 $width 0.48

@@ -107,6 +107,18 @@ proc place::device {name type x y {orient N} args} {
     return $placed
 }
 
+# A strip of substrate (p) or well (n) tap along x, centred on y, with its li1 and a contact
+# every 0.9 um
+proc place::tap {kind x1 x2 y {half 0.155}} {
+    set diffusion [dict get {p psubdiff n nsubdiff} $kind]
+    rect $diffusion $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    rect [string cat $diffusion cont] [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.9}]} {
+        cut mcon $x $y
+    }
+}
+
 # A drawn cell placed with the lower-left corner of its bounding box at x y
 proc place::instance {cell name x y} {
     box values 0 0 0 0
