@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work in three independent passes, which worked concrete cases
 through it by hand and simulated nothing. A second reading of the plan found three more cases (11 to 13
-below). A second review, of the drawn core, the model and the planted faults, found cases 14 to 18. Each
-finding is listed with the test or run that now covers it. The runs named here are those of ``make test``,
+below). A second review, of the drawn core, the model and the planted faults, found cases 14 to 18, and a
+third, of the landed pixel and the plan for the pixel at pitch, found cases 19 to 29. Each finding is
+listed with the test or run that now covers it. The runs named here are those of ``make test``,
 which simulates the core as extracted from its layout, and the tests are those of ``make pytest``.
 
 .. list-table::
@@ -175,7 +176,7 @@ which simulates the core as extracted from its layout, and the tests are those o
        l = 8 um) on ``cmfb``. An NMOS dummy on ``cmfb``, switched by ``phi1_b``, takes back the
        refresh switches' channel charge, which had put the common mode 22 mV high through phi2.
      - ``integ_step`` prints the output common mode at the end of phi1 and of phi2 at both window ends,
-       and the project's row ``integ_cm`` holds it within 20 mV of ``vocm`` at every corner: @CM@.
+       and the project's row ``integ_cm`` holds it within 20 mV of ``vocm`` at every corner: 14.2 mV at worst (ss_cold, end of phi2) in the run of the README's Results section, against 41 to 47 mV before.
    * - 20
      - serious
      - ``integ_settle`` read 3.95 us at ff_hot only because an in-phase drift of 0.198 mV crossed the
@@ -183,15 +184,15 @@ which simulates the core as extracted from its layout, and the tests are those o
      - As case 19, and the drawing's own repairs (case 21).
      - ``integ_step`` prints the linear settling time (against a line fitted to the phase's second
        half) and that line's drift beside the locked figure, and the row ``integ_settle_mismatch`` runs
-       8 fixed-seed mismatch samples at ff_hot against 3 us: @MISMATCH@.
+       8 fixed-seed mismatch samples at ff_hot against 3 us: 2.00 to 2.64 us over the samples (worst sample 5), the largest drift 0.02 mV at the corners.
    * - 21
      - serious
      - With the first bias and the wiring budgets lumped, settling was 2.41 to 2.83 us on the schematic,
        and extraction adds to it.
      - The first compact drawing at the first bias settled in up to 3.29 us, so the OTA runs at about
        1.25 times it (tail 49 nA, branches about 28 nA), and the wiring was redrawn to its budgets.
-     - ``integ_step`` at every corner on the extraction, row ``integ_settle_pitch`` (3 us): @SETTLE@;
-       ``power`` at tt: @POWER@.
+     - ``integ_step`` at every corner on the extraction, row ``integ_settle_pitch`` (3 us): 2.00 to 2.28 us (fs_hot);
+       ``power`` at tt: 0.345 uW (budget 0.4 uW).
    * - 22
      - serious
      - Rewriting the layout scripts leaves the planted faults' patches with nothing to apply to.
@@ -207,8 +208,8 @@ which simulates the core as extracted from its layout, and the tests are those o
      - The comparator is drawn mirrored about its tail with ``clk`` on the axis (0.042 and 0.031 fF
        into ``inp`` and ``inn``). ``cmp_check`` drives each input through the OTA's closed-loop output
        resistance and load (2.5 Mohm and 50 fF) with +1, +1, −1, −1 mV, so each sign follows each.
-     - ``cmp_check`` prints the kick at its inputs and ``cmp_errors`` counts wrong decisions: @CMP@.
-       ``integ_step`` prints the kick at the OTA outputs in the modulator: @KICK@.
+     - ``cmp_check`` prints the kick at its inputs and ``cmp_errors`` counts wrong decisions: no error at tt, ss_cold, ff_hot and fs_hot, 4 of 8 at sf_cold (open, ``doc/failures.rst``), with 11 to 14 mV of kick on each input and 1.2 to 5.0 mV between them.
+       ``integ_step`` prints the kick at the OTA outputs in the modulator: 31 to 38 mV on each output and 50 to 53 mV between them within 100 ns of phi1's rise. With the clock balanced, this is the latch's kick through its input pair as it regenerates after a decision of tens of millivolts, which ``cmp_check``'s ±1 mV decisions barely show; the OTA restores the held output within phi1, and the whole-pixel and agreement rows are met.
    * - 24
      - moderate
      - At 10 pA and sf_cold ``pd`` ended each phi1 0.3 to 1.4 mV above its DC value, depending on the
@@ -217,14 +218,14 @@ which simulates the core as extracted from its layout, and the tests are those o
        to ``vpos`` and none to ``bp_p``.
      - The bench ``pr_memory`` (schematic photoreceptor on the drawn modulator, 10 pA, 48 cycles, every
        corner) prints ``pd``'s distance from DC after a 1 and after a 0, and the row ``pr_memory``
-       holds it to 0.5 mV: @MEMORY@. It is open (``signoff/pending``): the bottom plate's own charge is
+       holds it to 0.5 mV: 0.69 to 0.89 mV. It is open (``signoff/pending``): the bottom plate's own charge is
        what is left.
    * - 25
      - moderate
      - ``cap_ratio`` drove the DAC plates and the outputs in phase, which adds the cross-side couplings.
      - The bench drives both differentially, as the modulator does, and prints the in-phase reading
        too.
-     - ``cap_ratio`` at every corner: @CAP@.
+     - ``cap_ratio`` at every corner: 0.329 to 0.331 on each side (0.334 to 0.337 in phase), so the rows ``cap_ratio_pos`` and ``cap_ratio_neg`` are met and left the pending list.
    * - 26
      - moderate
      - Gating the accumulator's clock to its 20 active cycles would also remove the frame strobe's edge,

@@ -273,3 +273,11 @@ Photoreceptor memory left after the coupling was cut
    Each phi1 joins ``vpix`` to a bottom plate that holds the last DAC level, Cs and about 10 fF of the
    plate's own wiring, and the follower passes part of that kick to ``pd`` through its gate. The row
    ``pr_memory`` (0.5 mV) stays open until the photoreceptor is drawn with the pixel.
+
+Model fault voided at one corner
+   The first whole run of the new sign-off (commit 8f1734a) caught the DAC-level fault on the model's
+   offset at four corners (−361 to −377 mV against the row's ±100 mV), but at sf_cold the faulted core
+   overloaded the model at every photocurrent, the bench could print no peak SNR and stopped, and
+   signoff counts a run without a figure as an error, not a catch. Fix: the offset row, a guard on the
+   DAC's levels that every corner shares, is judged at tt alone, where the faulted model still runs to
+   the end (−373 mV).

@@ -10,8 +10,8 @@ Logarithmic Delta-Sigma Architecture* (Sensors, 2013), sections 2 and 3.1.
 
 Every analog block is hand-written SPICE on the kit's devices, and the decimator is synthesisable
 SystemVerilog for `sky130_fd_sc_hd`. The modulator core (integrator, OTA, comparator and DAC switches) is
-drawn in Magic from the kit's device generators, and every bench simulates its extracted layout. The
-photoreceptor is still a schematic. In the whole-pixel testbench the decimator runs in Icarus inside
+drawn by hand placement in Magic at pixel pitch, 2 299 um², and every bench simulates its extracted
+layout. The photoreceptor is still a schematic. In the whole-pixel testbench the decimator runs in Icarus inside
 ngspice through `d_cosim`, so the code is computed during the transistor-level run.
 
 ngspice's transient is noiseless, so the pixel's peak SNR comes from a real-number model in
@@ -34,71 +34,82 @@ leaves through a gated shift register.
 
 ## Results
 
-Every figure in this section was made by one run of `make test` (what CI runs) in a clean clone of
-commit 4c362df, with an empty HOME and ngspice 45 on the kit's models. Each row is the worst over the
-corners it is judged at (tt, ss_cold, ff_hot, fs_hot and sf_cold, or tt alone where marked). The last column
-says where the figure comes from: "extracted" means the modulator core as extracted from its layout (flat,
-with the wires between the cells), and "extracted core, schematic photoreceptor" marks the benches that also
-hold the photoreceptor, which is not drawn yet. The OTA rows come from the drawn leaves with the channel
-that joins them added to the bench as capacitors taken from the extracted modulator.
+Every figure in this section was made by one run of `.ci/run` (which runs `make test`) in a clean clone of
+commit 8f1734a, with an empty HOME, a read-only copy of the shared folder beside it and ngspice 45 on the
+kit's models. Each row is the worst over the corners it is judged at (tt, ss_cold, ff_hot, fs_hot and
+sf_cold, or tt alone where marked). The last column says where the figure comes from: "extracted" means the
+modulator core as extracted from its layout (flat, with the wires between the cells), and "extracted core,
+schematic photoreceptor" marks the benches that also hold the photoreceptor, which is not drawn yet. The
+OTA rows come from the drawn leaves with the modulator's wires between them added to the bench as
+capacitors taken from the extracted modulator.
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
-| Whole pixel, typical: smallest OSR 256 code rise per decade, 10 pA to 1 uA | at least 1 LSB | 16 232 LSB | tt only | extracted core, schematic photoreceptor |
-| Whole pixel, every corner | at least 1 LSB | 10 093 LSB | sf_cold | extracted core, schematic photoreceptor |
-| Whole pixel, 8 fixed-seed mismatch samples at tt | at least 1 LSB | 14 835 LSB | tt, sample 3 | extracted core, schematic photoreceptor |
-| OTA DC differential gain | at least 60 dB | 69.9 dB | fs_hot | extracted leaves |
-| Differential loop phase margin, phi1 and phi2, both window ends | at least 60 deg | 82.6 deg | fs_hot | extracted leaves |
-| Common-mode loop phase margin | at least 45 deg | 79.0 deg | ff_hot | extracted leaves |
-| Integrator settling to 0.1 % of its largest step | at most 4 us | 3.95 us | ff_hot | extracted |
-| Start-up, cycles until the output common mode stays within 10 mV | at most 64 | 15 cycles | sf_cold | extracted |
-| Analog power at 1 nA (stretch 0.7 uW) | at most 1.2 uW | 0.517 uW | tt only | extracted core, schematic photoreceptor |
-| Model peak SNR at OSR 1024, all three noises and the leak (stretch 70 dB) | at least 61 dB | 75.7 dB | sf_cold | model, parameters from the extracted core and schematic photoreceptor |
-| Model peak SNR at OSR 256 | at least 48 dB | 67.8 dB | sf_cold | model, as above |
-| Model against transistors, OSR 256 codes | at most 1.5 % | 0.744 % | tt only | model and extracted core, schematic photoreceptor |
+| Whole pixel, typical: smallest OSR 256 code rise per decade, 10 pA to 1 uA | at least 1 LSB | 12 906 LSB | tt only | extracted core, schematic photoreceptor |
+| Whole pixel, every corner | at least 1 LSB | 8 631 LSB | sf_cold | extracted core, schematic photoreceptor |
+| Whole pixel, 8 fixed-seed mismatch samples at tt | at least 1 LSB | 12 884 LSB | tt, sample 7 | extracted core, schematic photoreceptor |
+| OTA DC differential gain | at least 60 dB | 68.9 dB | fs_hot | extracted leaves |
+| Differential loop phase margin, phi1 and phi2, both window ends | at least 60 deg | 83.1 deg | ff_hot | extracted leaves |
+| Common-mode loop phase margin | at least 45 deg | 87.1 deg | fs_hot | extracted leaves |
+| Integrator settling to 0.1 % of its largest step | at most 4 us | 2.28 us | fs_hot | extracted |
+| Start-up, cycles until the output common mode stays within 10 mV | at most 64 | 10 cycles | tt | extracted |
+| Analog power at 1 nA (stretch 0.7 uW) | at most 1.2 uW | 0.345 uW | tt only | extracted core, schematic photoreceptor |
+| Model peak SNR at OSR 1024, all three noises and the leak (stretch 70 dB) | at least 61 dB | 74.5 dB | sf_cold | model, parameters from the extracted core and schematic photoreceptor |
+| Model peak SNR at OSR 256 | at least 48 dB | 63.0 dB | ss_cold | model, as above |
+| Model against transistors, OSR 256 codes | at most 1.5 % | 0.342 % | tt only | model and extracted core, schematic photoreceptor |
 | Decimator bench against the window's reference, both rates | 0 errors | 0 | RTL only | RTL in Icarus |
 | Reset test: unknown output bits | 0 | 0 | RTL only | RTL in Icarus |
 | Routing and DRC violations of the pixel's logic | 0 | 0 | flow | routed in OpenROAD |
 | Setup slack, slow and fast libraries, 5 % derate | at least 0 ns | 175.07 ns | slow | routed in OpenROAD |
 | Hold slack, the same | at least 0 ns | 0.102 ns | fast | routed in OpenROAD |
 
-The project adds rows of its own for the faults found when the plan was reviewed (`doc/design_review.rst`)
-and for the drawn core. The last two groups come from `signoff/core.toml` (each drawn cell alone) and
-`signoff/crossing.toml` (one crossing of the specification's ranges, see below).
+The project adds rows of its own for the faults found when the plan was reviewed (`doc/design_review.rst`),
+for the core at pixel pitch and for each drawn cell. The last groups come from `signoff/core.toml` (each
+drawn cell alone) and `signoff/crossing.toml` (one crossing of the specification's ranges, see below).
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
 | `vpix` inside the window, 10 pA to 1 uA | at least 50 mV | 79.2 mV | fs_hot | schematic photoreceptor, extracted OTA bias |
 | Headroom of the follower's current source | at least 150 mV | 164.4 mV | sf_cold | schematic photoreceptor, extracted OTA bias |
-| OTA output common mode against `vocm` at the loop-break operating point | at most 20 mV | 2.3 mV | fs_hot | extracted leaves |
-| OTA DC gain, 8 fixed-seed mismatch samples at tt | at least 60 dB | 72.5 dB | tt, sample 3 | extracted leaves |
-| Differential phase margin, 8 fixed-seed mismatch samples at tt | at least 60 deg | 82.1 deg | tt, sample 5 | extracted leaves |
-| Start-up: last output common mode against `vocm` | within 50 mV | 43.8 mV | ff_hot | extracted |
-| Start-up: changes of `d` in the last 16 cycles | at least 2 | 11 toggles | tt | extracted |
-| Integrator alone: charge gain Cs/Ci, vpos side (open) | 0.3167 to 0.35 | 0.370 | ff_hot | extracted integrator |
-| Integrator alone: charge gain Cs/Ci, vneg side (open) | 0.3167 to 0.35 | 0.359 | ff_hot | extracted integrator |
-| OTA alone with its rated load: open-loop DC gain | at least 60 dB | 69.9 dB | fs_hot | extracted leaves |
-| Comparator alone: wrong decisions of 8 at ±1 mV (open) | at most 0 | 4 errors | tt | extracted comparator |
-| DAC alone: plates' distance from their references at the end of phi2 | at most 0.1 mV | 2 uV | sf_cold | extracted DAC |
-| Modulator alone: settling of its largest step | at most 4 us | 3.95 us | ff_hot | extracted |
-| Start-up at ff, 70 C, 1.98 V, passives high: cycles | at most 64 | 12 cycles | ff_hot_rchigh | extracted |
-| The same: last output common mode against `vocm` | within 50 mV | 34.6 mV | ff_hot_rchigh | extracted |
-| The same: changes of `d` in the last 16 cycles | at least 2 | 15 toggles | ff_hot_rchigh | extracted |
+| OTA output common mode against `vocm` at the loop-break operating point | at most 20 mV | 13.8 mV | sf_cold | extracted leaves |
+| OTA DC gain, 8 fixed-seed mismatch samples at tt | at least 60 dB | 72.4 dB | tt, sample 7 | extracted leaves |
+| Differential phase margin, 8 fixed-seed mismatch samples at tt | at least 60 deg | 83.5 deg | tt, sample 2 | extracted leaves |
+| Settling of the largest step at pitch | at most 3 us | 2.28 us | fs_hot | extracted |
+| The same, 8 fixed-seed mismatch samples at ff_hot | at most 3 us | 2.64 us | ff_hot, sample 5 | extracted |
+| Output common mode at the end of phi1 and of phi2, both window ends | within 20 mV | 14.2 mV | ss_cold | extracted |
+| `pd`'s distance from DC at the end of phi1 at 10 pA, after a 1 or a 0 (open) | at most 0.5 mV | 0.89 mV | ss_cold | extracted core, schematic photoreceptor |
+| Summing-node wiring, coupling between the two counted twice | at most 12 fF | 10.7 fF | tt only | extracted |
+| OTA-output wiring, likewise | at most 25 fF | 24.0 fF | tt only | extracted |
+| One aggressor's coupling into the two sides of a pair, largest difference | at most 0.3 fF | 0.23 fF | tt only | extracted |
+| Any clock into a summing node | at most 0.05 fF | 0.025 fF | tt only | extracted |
+| Start-up: last output common mode against `vocm` | within 50 mV | −14.2 mV | ss_cold | extracted |
+| Start-up: changes of `d` in the last 16 cycles | at least 2 | 13 toggles | tt | extracted |
 | Model's photoreceptor transfer against its DC sweep | at most 500 uV | 13 uV | ff_hot | schematic photoreceptor |
+| Core's input offset taken into the model | within 100 mV | −23.5 mV | sf_cold | extracted |
 | Photoreceptor noise at 10 pA against 4q(nUT)²/I (open) | 0.85 to 1.15 | 0.669 | tt | schematic photoreceptor, extracted OTA bias |
 | Column of four pixels read out in turn: wrong codes and edges in the unselected column | 0 | 0 | RTL only | RTL in Icarus |
+| Integrator alone: charge gain Cs/Ci, vpos side, driven as in the modulator | 0.3167 to 0.35 | 0.330 (0.334 in phase) | ff_hot | extracted integrator |
+| Integrator alone: charge gain Cs/Ci, vneg side | 0.3167 to 0.35 | 0.329 (0.337 in phase) | ff_hot | extracted integrator |
+| OTA alone with its rated load: open-loop DC gain | at least 60 dB | 68.9 dB | fs_hot | extracted leaves |
+| Comparator alone: wrong decisions of 8 at ±1 mV through the OTA's output resistance (open) | at most 0 | 4 errors | sf_cold (0 elsewhere) | extracted comparator |
+| DAC alone: plates' distance from their references at the end of phi2 | at most 0.1 mV | 7 uV | fs_hot | extracted DAC |
+| Modulator alone: settling of its largest step | at most 4 us | 2.28 us | fs_hot | extracted |
+| Modulator's area (stretch, the specification reports area only) | at most 2 500 um² | 2 299 um² | | drawn |
+| Start-up at ff, 70 C, 1.98 V, passives high: cycles | at most 64 | 9 cycles | ff_hot_rchigh | extracted |
+| The same: last output common mode against `vocm` | within 50 mV | 1.1 mV | ff_hot_rchigh | extracted |
+| The same: changes of `d` in the last 16 cycles | at least 2 | 12 toggles | ff_hot_rchigh | extracted |
 
-The rows that are not met yet are listed in `signoff/pending`, which CI prints: the comparator's ±1 mV
-check, the integrator's charge gain and the photoreceptor's shot noise (see `doc/failures.rst`). Every
-part of the specification is now built.
+The rows that are not met yet are listed in `signoff/pending`, which CI prints: the photoreceptor's memory
+and shot noise, and the comparator's ±1 mV check at sf_cold (see `doc/failures.rst`). Every part of the
+specification is built.
 
 The planted faults, each a patch that signoff applies to a copy, were all caught in the same run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `fault_bench` | The comparator's inputs swapped in its schematic and layout | `startup_toggles`: 0 toggles at every corner |
-| `fault_layout` | The OTA's `sum_p` landed on the `sum_n` line of the modulator's channel | LVS of `modulator` |
-| `fault_model` | The DAC's d = 0 level of `bp_n` taken from `vrefn`, in schematic and layout | `model_agree`: 44.8 % |
+| `fault_bench` | The comparator's inputs crossed inside its cell, in its schematic and layout | `startup_toggles`: 0 toggles at every corner |
+| `fault_layout` | The OTA's `sum_p` wire landed on the integrator's `sum_n` port in the modulator's wire list | LVS of `modulator` |
+| `fault_model` | The DAC's d = 0 level of `bp_n` taken from `vrefn`, in schematic and layout | `model_offset`: −373 mV at tt |
 | `fault_logic` | `coefgen`'s frame end compares k with the live `osr_sel` | `decim_bench`: 7 080 wrong codes |
 
 The whole-pixel codes of the same run, one frame a decade (frame 0 is a lead-in frame at 10 pA and is not
@@ -106,11 +117,11 @@ judged), are below (extracted core, schematic photoreceptor). Full scale at OSR 
 
 | Corner | 10 pA | 100 pA | 1 nA | 10 nA | 100 nA | 1 uA |
 |---|---|---|---|---|---|---|
-| tt | 40 496 | 56 783 | 73 015 | 89 399 | 106 661 | 125 482 |
-| ss_cold | 38 639 | 51 801 | 66 455 | 81 413 | 96 929 | 114 477 |
-| ff_hot | 50 079 | 63 456 | 81 392 | 100 599 | 120 356 | 142 340 |
-| fs_hot | 65 557 | 79 214 | 96 588 | 115 078 | 133 974 | 155 979 |
-| sf_cold | 26 063 | 36 156 | 50 514 | 65 498 | 80 823 | 98 574 |
+| tt | 36 753 | 49 659 | 66 458 | 82 320 | 99 786 | 118 547 |
+| ss_cold | 30 982 | 45 201 | 59 989 | 74 737 | 89 924 | 107 948 |
+| ff_hot | 44 016 | 57 102 | 74 777 | 93 797 | 113 365 | 135 290 |
+| fs_hot | 58 024 | 72 103 | 90 240 | 109 254 | 129 044 | 150 363 |
+| sf_cold | 20 920 | 29 551 | 43 408 | 57 530 | 73 280 | 91 079 |
 
 No frame is at 0 or at full scale, so nothing overloads. The offset between corners is the
 photoreceptor's, which off-chip correction removes and the specification does not gate.
@@ -129,48 +140,47 @@ photoreceptor, in the run above). `ib` is drawn from the core's supply through t
 | Block | Power (uW) | Design currents |
 |---|---|---|
 | Photoreceptor (follower and its current source) | 0.036 | 20 nA |
-| Modulator core (OTA with its bias and `ib`, comparator, clock inverters, switches) | 0.481 | OTA: 80 nA tail, two 40 nA output branches, the bias network with `ib` |
-| Analog total (specification 1.2 uW, stretch 0.7 uW) | 0.517 | |
+| Modulator core (OTA with its bias and `ib`, comparator, clock inverters, switches) | 0.309 | OTA: 49 nA tail, two branches of about 28 nA, the bias network with `ib` |
+| Analog total (specification 1.2 uW, stretch 0.7 uW, budget at pitch 0.4 uW) | 0.345 | |
 
 | Block | Area (um²) | From |
 |---|---|---|
-| Modulator core, drawn (integrator, OTA, comparator, DAC and the channel between them) | 33 731 | `signoff/core.toml`, the cell's bounding box |
+| Modulator core, drawn (integrator, OTA, comparator, DAC and the wires between them) | 2 299 | `signoff/core.toml`, the cell's bounding box |
 | `pixel_logic`, routed (decimator and readout stage) | 2 849 | `decim_flow`, standard cells without taps and fillers |
 | Photoreceptor and photodiode | not drawn | |
-
-The plan expected about 45 x 45 um for the whole pixel. The drawn core and the logic are each larger than
-that (see The drawn core and The pixel's logic).
 
 ### Offset under mismatch
 
 Offset is reported and does not gate. The eight fixed-seed mismatch samples of the pixel bench in the same
 run (extracted core, schematic photoreceptor) spread the codes as below, computed by
 `python3 benches/code_spread.py build/signoff/pixel/spec/pixel/tt_sample_*`. A decade is the mean code rise
-from one photocurrent decade to the next, 17 331 LSB.
+from one photocurrent decade to the next, 16 731 LSB.
 
 | Photocurrent | Mean code | Std (LSB) | Std (decades) |
 |---|---|---|---|
-| 10 pA | 37482.8 | 3477.8 | 0.2007 |
-| 100 pA | 55340.5 | 2788.2 | 0.1609 |
-| 1 nA | 71717.9 | 2746.5 | 0.1585 |
-| 10 nA | 88106.0 | 2706.1 | 0.1561 |
-| 100 nA | 105322.6 | 2778.1 | 0.1603 |
-| 1 uA | 124138.9 | 2789.4 | 0.1609 |
+| 10 pA | 34731.1 | 2188.7 | 0.1308 |
+| 100 pA | 50024.2 | 1786.6 | 0.1068 |
+| 1 nA | 65767.2 | 1873.8 | 0.1120 |
+| 10 nA | 82371.9 | 1900.2 | 0.1136 |
+| 100 nA | 99499.5 | 2029.6 | 0.1213 |
+| 1 uA | 118387.1 | 2168.9 | 0.1296 |
 
-The spread is mostly a fixed offset of each sample, about 12 mV at the input, which off-chip
-correction removes.
+The spread is mostly a fixed offset of each sample, about 8 mV at the input, which off-chip correction
+removes.
 
 ### Run time
 
-In the same run the pixel bench on the extracted core cost 437 to 489 s of ngspice analysis time for
-its 1792 cycles (471 s at tt, 0.26 s a cycle, 372 349 time points), with eight runs sharing the 8 cores.
-That is over the plan's budget of 0.18 s a cycle (the schematic took 0.139 s), because the extraction adds
-about 700 coupling capacitors, which makes each time point dearer, and the breakpoints around the
-decimator's burst add about 16 % more points. The agreement bench's transistor run, the same deck at the
-default tolerance, cost 908 s (513 413 points). The whole `.ci/run` took 47.5 minutes on 8 cores, against
-the 30 minutes CI aims at: the pixel configuration's rows took 27.7 minutes, its planted faults
-12.3 minutes (the model fault reruns the agreement bench), and the tests of the measurement code about
-5 minutes.
+In the run of the Results section the pixel bench on the extracted core cost 437 to 498 s of ngspice
+analysis time for its 1792 cycles (498 s at tt, 0.28 s a cycle, 282 109 time points), with its thirteen
+runs sharing the 8 cores with the other benches. Run alone at tt on an otherwise idle machine
+(`signoff sim signoff/pixel.toml pixel --corner tt --samples 0`, same commit) it took 519 s, 0.29 s a
+cycle, against the 0.2 s a cycle aimed at and 0.26 s on the first drawing. The compact drawing cut the
+time points by a quarter (372 349 before) and the coupling capacitors from about 700 to 559, but each
+point costs about half as much again; why has not been traced. The agreement bench's transistor run, the
+same deck at the default tolerance, cost @AGREE_S@ s. The whole `.ci/run` took @CI_MIN@ minutes on 8 cores,
+against the 30 minutes CI aims at: the pixel configuration's rows @PIX_MIN@ minutes, its planted faults
+@FAULT_MIN@ minutes (the model fault now reruns the model at tt alone), the core's sign-off @CORE_MIN@
+minutes, the crossing @CROSS_MIN@ minutes, and the measurement scripts' tests @TEST_MIN@ minutes.
 
 ## Peak SNR from the model
 
@@ -200,31 +210,35 @@ the extracted core and the schematic photoreceptor at that corner; noise estimat
 
 | Corner | PSNR 1024 (dB) | PSNDR 1024 | PSNR 256 (dB) | PSNDR 256 | Span (mV) | Dead zone (uV) | OTA gain (dB) | Offset (mV) | kT/C (mV) | OTA white (mV) | OTA 1/f at 1 Hz (V²/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 76.0 | 75.4 | 70.4 | 69.8 | 340 | 26 | 73.0 | 7.79 | 0.93 | 0.43 | 2.45e-10 |
-| ss_cold | 75.7 | 75.1 | 70.0 | 69.3 | 313 | 32 | 71.2 | 6.70 | 0.80 | 0.41 | 2.50e-10 |
-| ff_hot | 76.1 | 75.6 | 70.5 | 69.8 | 365 | 22 | 74.5 | 9.64 | 1.10 | 0.45 | 2.40e-10 |
-| fs_hot | 76.1 | 75.5 | 69.8 | 68.9 | 365 | 37 | 69.9 | 8.53 | 1.00 | 0.45 | 2.56e-10 |
-| sf_cold | 75.7 | 75.1 | 67.8 | 67.5 | 312 | 27 | 72.7 | 6.70 | 0.88 | 0.41 | 2.46e-10 |
+| tt | 74.9 | 74.2 | 63.3 | 63.1 | 340 | 27 | 72.8 | −15.95 | 0.90 | 0.62 | 3.31e-10 |
+| ss_cold | 75.1 | 74.4 | 63.0 | 62.8 | 313 | 33 | 71.1 | −18.30 | 0.77 | 0.59 | 3.38e-10 |
+| ff_hot | 75.6 | 75.0 | 67.6 | 67.1 | 365 | 22 | 74.4 | −9.32 | 1.08 | 0.66 | 3.23e-10 |
+| fs_hot | 75.8 | 75.1 | 65.8 | 65.2 | 365 | 42 | 68.9 | −10.80 | 0.97 | 0.65 | 3.41e-10 |
+| sf_cold | 74.5 | 73.9 | 65.6 | 64.5 | 312 | 27 | 72.6 | −23.46 | 0.85 | 0.59 | 3.32e-10 |
 
-The worst corner is sf_cold at both rates (75.71 dB at OSR 1024, 67.81 dB at OSR 256), against the
+The worst corners are sf_cold at OSR 1024 (74.50 dB) and ss_cold at OSR 256 (62.98 dB), against the
 specification's 61 and 48 dB and the stretch of 70 dB at OSR 1024. The kT/C, OTA white and offset columns
-are input-referred per sample. The shares of the noise at sf_cold, each source through the decimation
-window on its own, pooled over the 21 photocurrents like the code spread:
+are input-referred per sample. Against the first drawing's core, the OTA at its new bias puts out about
+1.4 times the white noise at its summing nodes (0.59 to 0.66 mV a sample against 0.41 to 0.45 mV), which
+we put down to its sinks and top sources, now carrying more current against the same input pair (no run
+has separated them). The OSR 256 figure is 2 to 7 dB lower than with the first drawing's core: at
+sf_cold the OTA's white part grew from 30 to 43 uV and the codes' spread from 127 to 163 uV. The shares of the noise at sf_cold, each source through the decimation window on its
+own, pooled over the 21 photocurrents like the code spread:
 
 | Source | OSR 1024 (uV rms) | Share | OSR 256 (uV rms) | Share |
 |---|---|---|---|---|
-| kT/C of the sampling and transfer switches | 29.3 | 34 % | 59.3 | 51 % |
-| OTA, white | 13.5 | 7 % | 29.8 | 13 % |
-| OTA, 1/f | 27.3 | 29 % | 27.3 | 11 % |
-| Photoreceptor, low-pass (photocurrent and log load shot noise) | 9.8 | 4 % | 22.8 | 8 % |
-| Photoreceptor, 1/f (follower) | 21.5 | 18 % | 20.2 | 6 % |
-| Photoreceptor, white rest (follower) | 13.8 | 7 % | 27.5 | 11 % |
-| Spread of the codes | 51.2 | | 127.1 | |
+| kT/C of the sampling and transfer switches | 28.3 | 27 % | 57.3 | 42 % |
+| OTA, white | 19.7 | 13 % | 43.3 | 24 % |
+| OTA, 1/f | 31.8 | 34 % | 31.7 | 13 % |
+| Photoreceptor, low-pass (photocurrent and log load shot noise) | 9.8 | 3 % | 22.8 | 7 % |
+| Photoreceptor, 1/f (follower) | 21.5 | 16 % | 20.2 | 5 % |
+| Photoreceptor, white rest (follower) | 13.8 | 6 % | 27.5 | 10 % |
+| Spread of the codes | 58.8 | | 163.1 | |
 
-At OSR 1024 the sources add up to the codes' spread. At OSR 256 they add up to 83 uV, and the rest of
-the 127 uV is the quantization's own pattern at a DC input, which the short window does not average
+At OSR 1024 the sources add up to the codes' spread. At OSR 256 they add up to 89 uV, and the rest of
+the 163 uV is the quantization's own pattern at a DC input, which the short window does not average
 away. Flicker does not fall with the rate, so it is a larger share at OSR 1024. Each OSR 1024 run of the
-model took 69 to 85 s of Icarus time and each OSR 256 run 15 to 19 s.
+model took 84 to 107 s of Icarus time and each OSR 256 run 15 to 26 s.
 
 The photoreceptor's noise deck injects the photocurrent's shot noise, which an ideal current source
 lacks. Even so its noise at 10 pA is only 0.67 (tt) to 0.78 (ff_hot) of 4q(nUT)²/I with the dark
@@ -248,40 +262,38 @@ OSR 256 codes. The specification allows 1.5 % of full scale, 2589 LSB or about 1
 
 | Photocurrent | Transistors | Model | Difference (LSB) | Difference (% of full scale) |
 |---|---|---|---|---|
-| 10 pA | 41 601 | 40 323 | 1 278 | 0.74 |
-| 100 pA | 56 774 | 55 543 | 1 231 | 0.71 |
-| 1 nA | 72 771 | 71 487 | 1 284 | 0.74 |
-| 10 nA | 89 053 | 87 842 | 1 211 | 0.70 |
-| 100 nA | 106 154 | 105 063 | 1 091 | 0.63 |
-| 1 uA | 125 194 | 124 157 | 1 037 | 0.60 |
+| 10 pA | 35 101 | 34 510 | 591 | 0.34 |
+| 100 pA | 50 177 | 49 687 | 490 | 0.28 |
+| 1 nA | 66 091 | 65 624 | 467 | 0.27 |
+| 10 nA | 82 317 | 81 953 | 364 | 0.21 |
+| 100 nA | 99 421 | 99 218 | 203 | 0.12 |
+| 1 uA | 118 325 | 118 288 | 37 | 0.02 |
 
-The worst difference is 0.744 % of full scale, at 1 nA (`agree`, tt, extracted core and schematic
+The worst difference is 0.342 % of full scale, at 10 pA (`agree`, tt, extracted core and schematic
 photoreceptor for the transistors, the model with its parameters from the same corner). The budget of
 the difference, at 247 LSB a millivolt:
 
 | Term | Size | How it is held |
 |---|---|---|
 | Photoreceptor transfer | 12 uV, 3 LSB | The model interpolates the DC sweep itself. Every other point interpolated from its neighbours misses by at most 12 uV at tt (row `model_transfer`, 500 uV). |
-| Core offset | 7.79 mV, 1 920 LSB | Carried into the model from the mid-scale run of the extracted modulator. Left out, the difference would be about 1.9 %. |
-| Simulator tolerance | up to 1 105 LSB | The transistor run uses the default tolerance. The pixel bench's `reltol = 3e-3` gives codes up to 1 105 LSB away from it (10 pA, tt). |
-| What is left | 1 040 to 1 280 LSB | The model reads 4 to 5 mV low at every point, with the same sign. The mid-scale run drives the input through the references' 1 kohm, while in the pixel the follower drives it, and the integrator's two inputs move different charge (rows `cap_ratio_pos` and `cap_ratio_neg`). Neither has been separated yet. |
+| Core offset | −15.95 mV, 3 940 LSB | Carried into the model from the mid-scale run of the extracted modulator. |
+| Simulator tolerance | up to about 1 100 LSB | The transistor run uses the default tolerance; the pixel bench's `reltol = 3e-3` moved the first drawing's codes by up to 1 105 LSB (not measured again on this drawing). |
+| What is left | 37 to 591 LSB | The model reads low by an amount that falls with light, up to 2.4 mV at 10 pA. The photoreceptor's memory at 10 pA (`pr_memory`, 0.7 to 0.9 mV at the end of phi1) is one candidate at the dark end; it has not been separated. |
 
 ### Long records
 
-`make model OSR=1024` and `make model OSR=256`, run in the working tree at the commit of the Results
-section, gave 76.01 and 70.39 dB at tt, the same as the sign-off's tt run, in 70 and 21 s of Icarus time.
-`make decim` gave the same figures as the sign-off's `decim` and `decim_flow` benches.
+The long records below were made on the first drawing's core and have not been run again on this one:
+`make model` and `make sweep` at commit 3ae2a73 (model with the block simulations of that core). The
+model, its figures and the sweep's scripts are unchanged since then. On that core `make model OSR=1024`
+and `OSR=256` gave 76.01 and 70.39 dB at tt, the same as that sign-off's tt run.
 
-`make sweep` runs the model's long records at tt into `build/sweep/`. The figures below come from a run
-of the model, with the same block simulations as the sign-off's `model` bench, in the working tree of
-commit 3ae2a73, whose model differs from that of the Results section's run only in the zone widths that
-the sweep prints:
+`make sweep` runs the model's long records at tt into `build/sweep/`. On the first drawing's core:
 
 - Peak SNR against photocurrent: each of the 21 photocurrents on its own gives 73.3 to 78.7 dB at
   OSR 1024 (lowest at 316 pA) and 68.0 to 73.2 dB at OSR 256, against the pooled 76.0 and 70.4 dB. A
   spread taken over 16 frames is uncertain by about 18 % (1.5 dB) on its own, so much of the scatter
-  between neighbouring points is statistical. `doc/model_snr.png` shows the same figure from the
-  sign-off's `model` runs at every corner.
+  between neighbouring points is statistical. `doc/model_snr.png` shows the same figure from this
+  drawing's sign-off `model` runs at every corner.
 - The whole transfer, noise off, 20 photocurrents a decade at OSR 256: the codes follow a straight line
   in ln(iph) of 67.4 mV a decade within 9.1 mV (largest at 1 uA), because the photoreceptor's slope rises
   from 57 mV a decade at 10 pA to 76 mV at 1 uA. The codes rise at every step.
@@ -295,53 +307,77 @@ the sweep prints:
 
 ## The drawn core
 
-The modulator core is drawn by one Magic script, `layout/core.tcl`, from the kit's own parameterised
-devices (Magic's sky130 device generators). `make gds` runs it in batch and writes `build/layout/`, and
-`make layout` also runs the core's sign-off (`signoff/core.toml`): DRC in KLayout's deck and in Magic's
-full rules, LVS through Netgen, capacitance extraction, and one row on each cell alone.
+The modulator core is drawn by hand placement in Magic. Each cell has a short script in `layout/`
+(`integrator.tcl`, `ota.tcl`, `comparator.tcl`, `fbsw.tcl`) with a table of devices at explicit
+coordinates, taken from the kit's device generators, and an explicit list of wires. `modulator.tcl`
+places the four cells at fixed origins and joins their edge ports with a short list of wires of its own.
+`layout/place.tcl` holds the few helpers they share (a device at a point, a cell at a point, a wire
+through points, a via stack and a labelled port), and `layout/core.tcl` runs them in batch. `make gds`
+writes `build/layout/`, and `make layout` also runs the core's sign-off (`signoff/core.toml`): DRC in
+KLayout's deck and in Magic's full rules, LVS through Netgen, capacitance extraction, and one row on each
+cell alone.
 
-Each leaf is one row of generated transistors and capacitors, each transistor in its own guard ring. Gates
-are wired up to metal3 tracks above the row and sources, drains and bodies down to tracks below it, through
-metal2 risers. The procedures that do this are in `layout/draw.tcl`, and each cell's file lists its devices
-and its nets by hand. `modulator` stacks the four leaves and joins their ports in a metal2 channel on
-their left, so the wires between the leaves are drawn, checked and extracted with them.
+![The modulator core as drawn, with its blocks and ports named](doc/core_layout.png)
 
-![The modulator core as drawn: integrator, OTA, comparator and DAC from top to bottom, with the joining channel on the left](doc/core_layout.png)
+The floorplan puts the OTA over the comparator on one axis, so that the outputs drop straight to the
+comparator's inputs as mirror images. The integrator sits to the OTA's right with its summing-node ports
+level with the OTA's, and the DAC sits under the integrator, next to its bottom-plate switches. The clocks
+enter on the bottom edge and run round the outside of the cells, so that no clock line comes near a
+summing node or `vneg`. References and bias leave on the left and right edges.
 
-Matching follows the plan:
-- Cs and Ci are identical 10 fF `cap_mim_m3_1` units in a 4 x 4 common-centroid array inside a ring of 20
-  dummy units with both plates on `vss`. Cs sits on the diagonals of the inner 2 x 2, and each side's Ci on
-  three point-symmetric pairs of the outer twelve places. The right half of the array and its wiring is the
-  mirror of the left half, so `sum_p` and `sum_n` carry the same wire.
-- The OTA's input pair is split into halves and interdigitated ABBA, its sinks are ABBA twice, and the
-  cascodes, top sources and CMFB capacitors sit side by side in mirror pairs.
-- The StrongARM is mirrored about its tail, its inputs run on either side of the clock with equal length,
-  and its two drain nodes share one track between `vss` and `vdd`.
+Matching:
+- Cs and Ci are 36 places of a 6 x 6 map of identical 2.09 x 2.09 um `cap_mim_m3_1` units: Cs and Ci of
+  both sides share one centroid inside a ring of 20 dummy units with both plates on `vss`. The units are
+  drawn as the capacitor's own layers on a 3.6 um pitch, because the kit's generator adds a bottom-plate
+  contact strip that makes each unit 3.95 um wide. Extraction and LVS see each one as
+  `sky130_fd_pr__cap_mim_m3_1`, w = l = 2.09 um. Nothing but metal2 runs under a unit (rule capm.10).
+- The OTA's rows are mirrored about its axis: the input pair split into two fingers each and placed
+  ABBA, the sinks, cascodes and both parts of the top sources as mirror pairs, and the common-mode
+  capacitors in a 2 x 2 block.
+- The StrongARM is mirrored about its tail, and its clock runs up the axis, so that it couples alike into
+  both inputs. The DAC's four switches and the wiring of `bp_p` and `bp_n` are mirror images.
 
-The sign-off of the core (`signoff/core.toml`, in the run of the Results section) finds no DRC error in either deck and an LVS
-match for every cell. Areas and the wiring capacitance that extraction adds (summed over every net):
+The sign-off of the core (`signoff/core.toml`, in the run of the Results section) finds no DRC error in
+either deck and an LVS match for every cell, and `layout/capm_rule.py` finds no edge of n-well,
+diffusion, tap, poly, li1 or metal1 inside a capacitor (rule capm.10, which neither deck checks). Areas
+are the cells' bounding boxes:
 
-| Cell | Area (um²) | Wiring (fF) | DRC | LVS |
-|---|---|---|---|---|
-| `integrator` | 5 816 | 408 | 0 errors | match |
-| `ota` | 8 162 | 583 | 0 errors | match |
-| `comparator` | 1 711 | 151 | 0 errors | match |
-| `fbsw` | 1 546 | 182 | 0 errors | match |
-| `modulator` | 33 731 | 1 400 | 0 errors | match |
+| Cell | Size (um) | Area (um²) |
+|---|---|---|
+| `integrator` | 22.0 x 33.57 | 738.5 |
+| `ota` | 24.0 x 32.5 | 780.0 |
+| `comparator` | 22.95 x 6.15 | 141.1 |
+| `fbsw` | 18.36 x 7.35 | 135.0 |
+| `modulator` | 52.4 x 43.85 | 2 299.3 |
 
-The drawing style costs area. Every device sits in its own guard ring and every net has its own track, so
-the core is about 33 731 um² where the plan expected about 1000 um² for the core and 45 x 45 um for the
-whole pixel. A denser drawing, with shared diffusions and two rows a cell, is still to come, and the
-figures above would improve with it.
+The first drawing of the core took 33 731 um². The modulator now fits the 2 500 um² budget at pitch
+(52.4 x 43.85 um), and the plan's aim of 2 000 um² is not reached: the clock lines round the outside and
+the ports' stubs take about 250 um².
 
-The wiring is also much heavier than the schematic's estimates. Extraction puts about 39 and 40 fF on each
-summing node against the 2 fF estimate and 65 and 70 fF on each OTA output against 4 fF (extracted
-modulator, tt). This halved the loop's unity-gain frequency, and the first extracted core missed the
-settling row, so the OTA now runs its tail and output branches at twice the bias unit (see
-`doc/failures.rst`). The phase margin hardly moved: 82.3 deg at tt on the schematic with the estimated loads
-(`signoff sim signoff/pixel.toml ota_ac --corner tt` before the core was drawn) and 82.9 deg at tt on
-the drawn leaves in the run of the Results section. The summing nodes see less than 0.05 fF from any clock
-line.
+The `wiring` bench reads the extracted modulator (`$SIGNOFF_NETLIST`) and prints its wiring budgets. A
+node's figure is every capacitor that touches it, with a coupling between the two sides of its pair
+counted twice. For a pair, an aggressor that has a mirror image in the drawing (`vpos` and `vneg`, the
+bottom plates, the other pair's nodes) is compared with its image, and any other net with itself. In the
+run of the Results section, at tt:
+
+| Figure | Budget | `_p` side | `_n` side |
+|---|---|---|---|
+| Summing nodes `sum_p`, `sum_n` (fF) | 12 or less | 10.38 | 10.72 |
+| OTA outputs `out_p`, `out_n` (fF) | 25 or less | 23.97 | 23.60 |
+| Top plates `top_pos`, `top_neg` (fF) | | 8.32 | 7.85 |
+| Folding nodes `fold_p`, `fold_n` (fF) | | 4.07 | 4.16 |
+
+| Pair | Largest difference of one aggressor's coupling into its two sides (fF), budget 0.3 |
+|---|---|
+| Summing nodes | 0.227 (from `out_p` against `out_n`) |
+| Top plates | 0.220 (from `out_n` against `out_p`) |
+| Folding nodes | 0.105 (from `vss`) |
+| OTA outputs and comparator inputs | 0.227 (from `sum_p` against `sum_n`) |
+
+Any clock into a summing node: 0.025 (`phi2_top` inside the integrator) fF (budget 0.05). The comparator's own extraction gives 0.042 fF
+from `clk` into `inp` and 0.031 fF into `inn`, against 0.16 and 3.11 fF in the first drawing, and `vneg`
+carries 1.3 fF in all with no clock line crossing it (the first drawing put 6.6 fF from `bp_p` and 6.8 fF
+from `vpos` on it).
 
 ## The pixel's logic
 
@@ -389,8 +425,10 @@ roughly 20 flip-flops and their multiplexers, which has not been tried.
 The specification's ranges (1.62 to 1.98 V, 0 to 70 C) allow corners beyond the five locked ones. Each
 block's shortest bench was run once at eight of them on the schematic, outside CI, with
 `signoff run benches/crossings.toml -j 2` (any one can be repeated with
-`signoff sim benches/crossings.toml BENCH --corner CORNER`). The cells are the final schematics; the
-wiring is not in them, so this table checks the circuit's corners and not the layout's.
+`signoff sim benches/crossings.toml BENCH --corner CORNER`). The cells were the first transistor-level
+schematics, before the core was drawn (the OTA at its first bias, all of each top source on `cmfb`), and
+the table has not been run again on the present circuit; the wiring is not in them, so it checks the
+circuit's corners and not the layout's.
 
 | Corner | `pr_dc` margin, headroom (mV) | `ota_ac` gain (dB), PM, CM PM (deg) | `integ_step` (us) | `startup` cycles, CM (mV), toggles | `cmp_check` errors |
 |---|---|---|---|---|---|
@@ -409,7 +447,7 @@ deck's default tolerances its decisions there come out late or wrong now and the
 mode by up to 12 mV. The same deck at `reltol = 1e-5` with 20 ns steps settles in 9 cycles (a scratch copy run at that
 corner before the OTA's bias was doubled, not kept). That crossing is kept in the sign-off as
 `signoff/crossing.toml`, which runs `startup` there on the extracted core at the deck's own tolerances. In
-the run of the Results section it gave 12 cycles, 34.6 mV of common mode and 15 toggles.
+the run of the Results section it gave 9 cycles, 1.1 mV of common mode and 12 toggles.
 
 ## Set-up and use
 
@@ -427,7 +465,7 @@ sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, th
 | Target | Runs |
 |---|---|
 | `make build` | Only builds: the co-simulation model, the logic's synthesis check and the layout. |
-| `make gds` | Draws the modulator core with Magic into `build/layout/`. |
+| `make gds` | Draws the modulator core with Magic into `build/layout/` and checks rule capm.10 on every cell. |
 | `make layout` | The core's layout, then its sign-off (`signoff/core.toml`): DRC, LVS, extraction and its benches. |
 | `make corners` | Every bench of `signoff/pixel.toml` at every corner, with the mismatch samples. |
 | `make model OSR=1024` (or `OSR=256`) | The model's block simulations at tt and the model at one rate: peak SNR, PSNDR, each noise's share and the dead zone. |
@@ -494,7 +532,7 @@ and 1 pF.
 |---|---|
 | `photoreceptor` | NMOS log load (W/L = 10) in weak inversion up to 1 uA, PMOS source follower with its body on its source, and a 20 nA current source copied from the OTA's bias unit. About 63 mV a decade at 27 C (`pr_dc`, tt, schematic). |
 | `integrator` | Cs = 2 and Ci = 6 units of 10 fF `cap_mim_m3_1` a side, 16 separate instances. Bottom-plate sampling: the top plates open before the bottom plates, from delayed phases made inside the cell. |
-| `ota` | Folded cascode with an lvt PMOS input pair (10 um² each), an 80 nA tail and 40 nA in each output branch (200 nA in all with its bias), switched-capacitor common-mode feedback, every bias from `ib`. |
+| `ota` | Folded cascode with an lvt PMOS input pair (10 um² each), a 49 nA tail and about 28 nA in each output branch, switched-capacitor common-mode feedback, every bias from `ib`. Each top source is one bias unit on the bias gate and a small part on the feedback node `cmfb`, with an NMOS dummy that takes back the refresh switches' charge from `cmfb`. |
 | `comparator` | StrongARM latch with a long, weak tail so that it always regenerates, buffered into a NOR SR latch that holds `q` for the cycle. A supply ramp leaves `q` low. |
 | `fbsw` | The one-bit DAC: in phi2 the bottom plates go to (vrefp, vrefn) when `d` is 1 and to (vrefn, vrefp) when it is 0. |
 | `decim_pixel` | AND gate, one-bit full adder, carry flip-flop and a 20-bit circulating accumulator; the frame strobe copies it to `code`. |
@@ -516,12 +554,14 @@ millivolt-level hysteresis (see `doc/failures.rst`).
 | `pixel` | Whole pixel with the photodiode model and the co-simulated decimator: one lead-in frame, then six OSR 256 frames at 10 pA to 1 uA, one decade a frame. Prints each frame's code and density of ones and the smallest rise. |
 | `pr_dc` | Photoreceptor with the OTA's bias: window margin and the follower's headroom. |
 | `ota_ac` | OTA in its real feedback network in the phi1 and the phi2 configuration at both window ends: DC gain, differential and common-mode phase margin (Tian's double injection), and the operating point. |
-| `integ_step` | The modulator's largest steps at both window ends: settling to 0.1 %. |
+| `integ_step` | The modulator's largest steps at both window ends: settling to 0.1 % as locked, the linear settling and the in-phase drift, the output common mode at the end of each phase, and the comparator's kick at the OTA outputs. |
 | `startup` | Supply ramp with every capacitor discharged, 128 cycles: end-of-phi2 common mode, and a check that the loop is alive. |
+| `pr_memory` | The schematic photoreceptor on the drawn modulator at 10 pA for 48 cycles: `pd`'s distance from its DC value at the end of phi1, after a 1 and after a 0. |
+| `wiring` | Reads the extracted modulator: each summing node's and output's capacitance, the largest difference of one aggressor's coupling into the two sides of a pair, and the largest clock coupling into a summing node. |
 | `power` | Analog power at 1 nA, averaged over 32 whole cycles, with the photoreceptor on a supply of its own so the power splits by block. `ib` is drawn from the core's vdd through its diode, so I(vdd) includes it once. |
-| `cap_ratio` | The integrator alone in its transfer phase: the charge that each bottom plate and each output moves into held summing nodes, so Cs/Ci with the wiring. |
+| `cap_ratio` | The integrator alone in its transfer phase: the charge that the bottom plates and the outputs, driven differentially as in the modulator, move into held summing nodes, so Cs/Ci with the wiring; the in-phase reading is printed too. |
 | `dac_level` | The DAC alone with two sampling units on each plate: the plates' distance from their references at the end of phi2, for both values of `d`. |
-| `cmp_check` | The comparator alone at the modulator's clock: eight decisions alternating ±1 mV about `vocm`, with the DAC's switches on `q`. |
+| `cmp_check` | The comparator alone at the modulator's clock: eight decisions of +1, +1, −1, −1 mV about `vocm`, each input driven through the OTA's closed-loop output resistance and load (2.5 Mohm, 50 fF), with the DAC's switches on `q`. Prints the clock's kick at the inputs. |
 | `model` | The model's block simulations at the corner (the photoreceptor's transfer and noise, the switches' kT/C, the OTA's summing-node noise and gain, the core's offset), then the model at OSR 1024 and 256 over 21 photocurrents, 16 frames each. |
 | `agree` | The pixel bench's own deck at the default tolerance and the model with its noise off, on the same six frames at tt. |
 | `decim` | `tb/decim.sh`: the decimator against a reference of the window, the Icarus reset test, and a column of four pixels read out in turn. |
@@ -535,7 +575,7 @@ brings junction capacitance and a dark current that rises with temperature.
 | Folder | Contents |
 |---|---|
 | `cells/` | One `.subckt` a file for the five leaves, and the parents `modulator` and `pixel` (the pixel keeps the estimated wire loads of the photoreceptor, which is not drawn yet). |
-| `layout/` | The core's Magic script: `core.tcl` drives one file a cell and the drawing procedures in `draw.tcl`. |
+| `layout/` | The core's Magic scripts: `core.tcl` runs one hand-placed script a cell and `modulator.tcl`, over the few helpers in `place.tcl`; `capm_rule.py` checks rule capm.10 on what they build. |
 | `rtl/` | The pixel's logic: the decimator, the readout stage, `pixel_logic` that holds both, a column of them, and the array's `coefgen`. |
 | `tb/` | The logic's testbenches and `decim.sh`, which runs them. |
 | `flow/` | The OpenROAD flow's configuration, constraints and scripts for `pixel_logic`. |
