@@ -68,7 +68,7 @@ def kicks(time, out_p, out_n, phi1, starts):
     rising, _ = edges(time, phi1, threshold)
     rising = [when for when in rising if when >= starts]
     if not rising:
-        raise ValueError("no rising edge of phi1 after the lead-in")
+        raise ValueError("no rising edge of phi1 after the start-up cycles")
     side, differential = 0.0, 0.0
     for edge in rising:
         before = edge - END_GUARD

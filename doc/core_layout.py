@@ -62,7 +62,7 @@ def main(argv):
 
     view.zoom_fit()
     box = top.dbbox()
-    width = 1400
+    width = 1000
     height = max(200, int(width * box.height() / box.width()))
     view.save_image(png, width, height)
     return 0

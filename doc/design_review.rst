@@ -200,7 +200,7 @@ which simulates the core as extracted from its layout, and the tests are those o
        inputs crossed inside its cell, the DAC's d = 0 level of ``bp_n`` from ``vrefn`` (both in schematic
        and layout), and the OTA's ``sum_p`` wire landed on the integrator's ``sum_n`` port in the
        modulator's wire list.
-     - The faults check of ``signoff/pixel.toml`` and ``signoff/core.toml`` in CI: @FAULTS@.
+     - The faults check of ``signoff/pixel.toml`` and ``signoff/core.toml`` in CI: all four caught in the run of the README's Results section (``startup_toggles`` 0 toggles at every corner, LVS of ``modulator``, ``model_offset`` −373 mV at tt, ``decim_bench`` 7 080 wrong codes).
    * - 23
      - moderate
      - The comparator's clock moved the OTA outputs by 25 to 60 mV at the decision, unequally, and
@@ -245,7 +245,7 @@ which simulates the core as extracted from its layout, and the tests are those o
      - CI could not reach 30 minutes while the model fault reran the agreement's transistor run.
      - The model fault is caught on the model's own figure of the core's offset (the project's row
        ``model_offset``, ±100 mV), and the new cases run in short benches of their own.
-     - ``.ci/run`` wall time in the README: @CI@.
+     - ``.ci/run`` wall time in the README: 37.6 minutes on 8 cores, against 47.5 at the last landing and the 30 minutes aimed at.
    * - 29
      - minor
      - A plain n-well photodiode extracts as about 12 fF on ``pd`` beside the kit model's 34 fF.

@@ -204,9 +204,10 @@ Agreement bench lost its co-simulation in a folder with capitals
 The core at pitch
 -----------------
 
-These were met while the OTA was brought back to its first bias for the compact drawing. Figures come
-from ``signoff sim ... --schematic`` runs of ``ota_ac`` and ``integ_step`` with the wiring budget lumped
-on the modulator (12 fF a summing node, 25 fF an output), in development configurations not kept.
+These were met while the core was redrawn at pixel pitch. Figures come from ``signoff sim`` runs of
+``ota_ac`` and ``integ_step``, either on the schematic with the wiring lumped on the modulator (the budget
+of 12 fF a summing node and 25 fF an output, or the measured wiring where an entry says so) or on a
+development build of the layout, in configurations not kept, and from the sign-off runs named.
 
 Top-source split off by a narrow device
    The first split put w = 3 um (three quarters of the w = 4 um unit) on the bias gate and w = 1 um on

@@ -35,7 +35,7 @@ leaves through a gated shift register.
 ## Results
 
 Every figure in this section was made by one run of `.ci/run` (which runs `make test`) in a clean clone of
-commit 8f1734a, with an empty HOME, a read-only copy of the shared folder beside it and ngspice 45 on the
+commit 0374f81, with an empty HOME, a read-only copy of the shared folder beside it and ngspice 45 on the
 kit's models. Each row is the worst over the corners it is judged at (tt, ss_cold, ff_hot, fs_hot and
 sf_cold, or tt alone where marked). The last column says where the figure comes from: "extracted" means the
 modulator core as extracted from its layout (flat, with the wires between the cells), and "extracted core,
@@ -85,7 +85,7 @@ drawn cell alone) and `signoff/crossing.toml` (one crossing of the specification
 | Start-up: last output common mode against `vocm` | within 50 mV | −14.2 mV | ss_cold | extracted |
 | Start-up: changes of `d` in the last 16 cycles | at least 2 | 13 toggles | tt | extracted |
 | Model's photoreceptor transfer against its DC sweep | at most 500 uV | 13 uV | ff_hot | schematic photoreceptor |
-| Core's input offset taken into the model | within 100 mV | −23.5 mV | sf_cold | extracted |
+| Core's input offset taken into the model | within 100 mV | −15.95 mV | tt only | extracted |
 | Photoreceptor noise at 10 pA against 4q(nUT)²/I (open) | 0.85 to 1.15 | 0.669 | tt | schematic photoreceptor, extracted OTA bias |
 | Column of four pixels read out in turn: wrong codes and edges in the unselected column | 0 | 0 | RTL only | RTL in Icarus |
 | Integrator alone: charge gain Cs/Ci, vpos side, driven as in the modulator | 0.3167 to 0.35 | 0.330 (0.334 in phase) | ff_hot | extracted integrator |
@@ -129,7 +129,9 @@ photoreceptor's, which off-chip correction removes and the specification does no
 ![Photoreceptor output against photocurrent at every corner, with the modulator's window](doc/vpix_sweep.png)
 ![Whole-pixel OSR 256 codes against photocurrent, corners and mismatch samples](doc/pixel_codes.png)
 
-The plots are drawn by `doc/plots.py` from the same run's logs and from `make sweep` (`make plots`).
+The plots are drawn by `doc/plots.py` (`make plots`) from the logs of an earlier whole run of commit
+8f1734a, whose circuits, layout and figures are the same as this run's. `doc/model_noise.png` and
+`doc/dead_zones.png` come from `make sweep` on the first drawing's core (see Long records).
 
 ### Power and area by block
 
@@ -170,17 +172,19 @@ removes.
 
 ### Run time
 
-In the run of the Results section the pixel bench on the extracted core cost 437 to 498 s of ngspice
-analysis time for its 1792 cycles (498 s at tt, 0.28 s a cycle, 282 109 time points), with its thirteen
+In the run of the Results section the pixel bench on the extracted core cost 421 to 468 s of ngspice
+analysis time for its 1792 cycles (442 s at tt, 0.25 s a cycle, 282 109 time points), with its thirteen
 runs sharing the 8 cores with the other benches. Run alone at tt on an otherwise idle machine
-(`signoff sim signoff/pixel.toml pixel --corner tt --samples 0`, same commit) it took 519 s, 0.29 s a
-cycle, against the 0.2 s a cycle aimed at and 0.26 s on the first drawing. The compact drawing cut the
-time points by a quarter (372 349 before) and the coupling capacitors from about 700 to 559, but each
-point costs about half as much again; why has not been traced. The agreement bench's transistor run, the
-same deck at the default tolerance, cost @AGREE_S@ s. The whole `.ci/run` took @CI_MIN@ minutes on 8 cores,
-against the 30 minutes CI aims at: the pixel configuration's rows @PIX_MIN@ minutes, its planted faults
-@FAULT_MIN@ minutes (the model fault now reruns the model at tt alone), the core's sign-off @CORE_MIN@
-minutes, the crossing @CROSS_MIN@ minutes, and the measurement scripts' tests @TEST_MIN@ minutes.
+(`signoff sim signoff/pixel.toml pixel --corner tt --samples 0`, on commit 641e8a3, whose circuits and
+layout are those of the run) it took 519 s, 0.29 s a cycle, against the 0.2 s a cycle aimed at and
+0.26 s on the first drawing. The compact drawing cut the time points by a quarter (372 349 before) and
+the coupling capacitors from about 700 to 559, but each point costs about half as much again; why has
+not been traced. The agreement bench's transistor run, the same deck at the default tolerance, cost
+767 s (414 051 points). The whole `.ci/run` took 37.6 minutes on 8 cores, against the 30 minutes CI
+aims at and 47.5 minutes at the last landing: the pixel configuration's rows 24.7 minutes, its planted
+faults 4.3 minutes (12.3 at the last landing, when the model fault reran the agreement's transistor
+run; it now reruns the model at tt alone), the core's sign-off 2.5 minutes, the crossing 1.3 minutes, and the
+measurement scripts' tests 4.8 minutes.
 
 ## Peak SNR from the model
 
@@ -247,7 +251,7 @@ inversion. The project's row `pr_shot_noise` is open for it (`doc/failures.rst`)
 photoreceptor's low-pass noise to the full amount would cost about 0.1 dB.
 
 ![Model: span over each photocurrent's code spread at both rates, every corner](doc/model_snr.png)
-![Model at tt, OSR 1024: each noise source through the decimation window against photocurrent](doc/model_noise.png)
+![Model at tt, OSR 1024, on the first drawing's core: each noise source through the decimation window against photocurrent](doc/model_noise.png)
 
 The mid-scale dead zone, 2ΔVR(1 − p)/(1 + p), is 22 to 37 uV wide. An input locked in it shows no spread
 from frame to frame, so peak SNR cannot see it. A DC sweep the length of a bench can't resolve it either,
@@ -331,9 +335,10 @@ Matching:
   drawn as the capacitor's own layers on a 3.6 um pitch, because the kit's generator adds a bottom-plate
   contact strip that makes each unit 3.95 um wide. Extraction and LVS see each one as
   `sky130_fd_pr__cap_mim_m3_1`, w = l = 2.09 um. Nothing but metal2 runs under a unit (rule capm.10).
-- The OTA's rows are mirrored about its axis: the input pair split into two fingers each and placed
-  ABBA, the sinks, cascodes and both parts of the top sources as mirror pairs, and the common-mode
-  capacitors in a 2 x 2 block.
+- The OTA's rows are mirrored about its axis: the input pair as one device a side next to the axis (a
+  split ABBA pair carried twice the gate wiring on each summing node), the sinks, cascodes and both parts
+  of the top sources as mirror pairs, and the common-mode capacitors in a 2 x 2 block. The transistor
+  rows have no dummy devices at their ends.
 - The StrongARM is mirrored about its tail, and its clock runs up the axis, so that it couples alike into
   both inputs. The DAC's four switches and the wiring of `bp_p` and `bp_n` are mirror images.
 
@@ -348,10 +353,10 @@ are the cells' bounding boxes:
 | `ota` | 24.0 x 32.5 | 780.0 |
 | `comparator` | 22.95 x 6.15 | 141.1 |
 | `fbsw` | 18.36 x 7.35 | 135.0 |
-| `modulator` | 52.4 x 43.85 | 2 299.3 |
+| `modulator` | 52.4 x 43.88 | 2 299.3 |
 
 The first drawing of the core took 33 731 um². The modulator now fits the 2 500 um² budget at pitch
-(52.4 x 43.85 um), and the plan's aim of 2 000 um² is not reached: the clock lines round the outside and
+(52.4 x 43.88 um), and the plan's aim of 2 000 um² is not reached: the clock lines round the outside and
 the ports' stubs take about 250 um².
 
 The `wiring` bench reads the extracted modulator (`$SIGNOFF_NETLIST`) and prints its wiring budgets. A
@@ -374,7 +379,7 @@ run of the Results section, at tt:
 | Folding nodes | 0.105 (from `vss`) |
 | OTA outputs and comparator inputs | 0.227 (from `sum_p` against `sum_n`) |
 
-Any clock into a summing node: 0.025 (`phi2_top` inside the integrator) fF (budget 0.05). The comparator's own extraction gives 0.042 fF
+Any clock into a summing node: 0.025 fF (budget 0.05), from `phi2_top` inside the integrator. The comparator's own extraction gives 0.042 fF
 from `clk` into `inp` and 0.031 fF into `inn`, against 0.16 and 3.11 fF in the first drawing, and `vneg`
 carries 1.3 fF in all with no clock line crossing it (the first drawing put 6.6 fF from `bp_p` and 6.8 fF
 from `vpos` on it).
@@ -457,7 +462,7 @@ sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, th
 
 | Command | What it does |
 |---|---|
-| `make typ` | Builds the decimator's co-simulation model and the core's layout, and runs the whole pixel at the typical corner (about 15 minutes). |
+| `make typ` | Builds the decimator's co-simulation model and the core's layout, and runs the whole pixel at the typical corner (about 10 minutes). |
 | `make test` | Builds everything from source, runs the measurement scripts' tests, then runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. |
 
 `.ci/run` installs what the checks use and calls `make test`. Other targets:
