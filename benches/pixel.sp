@@ -33,9 +33,9 @@ Rburst burst 0 1meg
 
 * The run is budgeted at 0.18 s of CPU a cycle. KLU and device bypass cut the cost of each time
 * point, and reltol = 3e-3 with 5 us steps in the flat phases trims a quarter of the points. Against
-* a run at the default tolerance the codes at tt moved by 837 LSB at most (0.5 % of full scale), about
-* one decision's weight, because a DC input's idle pattern depends on the integrator's exact state.
-* A decade's step is about 15 000 LSB.
+* the same deck at the default tolerance the codes at tt move by up to 1 652 LSB (1 % of full scale)
+* at 10 pA, where pd is a node of about 0.3 nS and the code reads high, and by 518 LSB or less at the
+* other photocurrents. A decade's step is about 15 000 LSB.
 .options klu bypass=1 reltol=3e-3
 
 .control

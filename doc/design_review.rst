@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any design work in three independent passes, which worked concrete cases
 through it by hand and simulated nothing. A second reading of the plan found three more cases (11 to 13
 below). A second review, of the drawn core, the model and the planted faults, found cases 14 to 18, and a
-third, of the landed pixel and the plan for the pixel at pitch, found cases 19 to 29. Each finding is
-listed with the test or run that now covers it. The runs named here are those of ``make test``,
-which simulates the core as extracted from its layout, and the tests are those of ``make pytest``.
+third, of the landed pixel and the plan for the pixel at pitch, found cases 19 to 29. A reading of the
+datasheet against the project's runs found case 30. Each finding is listed with the test or run that now
+covers it. The runs named here are those of ``make test``, which simulates the core as extracted from its
+layout, and the tests are those of ``make pytest``.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +252,9 @@ which simulates the core as extracted from its layout, and the tests are those o
      - A plain n-well photodiode extracts as about 12 fF on ``pd`` beside the kit model's 34 fF.
      - To be done with the drawn pixel.
      - Not built yet.
+   * - 30
+     - minor
+     - The pixel bench's solver settings read the 10 pA frame high, understating the first decade's
+       rise.
+     - The README says so beside each figure.
+     - ``agree`` at tt: 1 652 LSB from ``pixel`` at 10 pA.

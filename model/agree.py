@@ -17,7 +17,7 @@ PIXEL_DECK = blocks.ROOT / "benches" / "pixel.sp"
 FULL_SCALE = 172608
 CURRENTS = [1e-11, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6]
 
-# the pixel deck's speed-up, which moves codes by up to about one decision's weight
+# the pixel deck's speed-up (its effect on the codes is in the deck's comment)
 FAST_OPTIONS = ".options klu bypass=1 reltol=3e-3"
 
 

@@ -63,6 +63,10 @@ capacitors taken from the extracted modulator.
 | Setup slack, slow and fast libraries, 5 % derate | at least 0 ns | 175.07 ns | slow | routed in OpenROAD |
 | Hold slack, the same | at least 0 ns | 0.102 ns | fast | routed in OpenROAD |
 
+The whole-pixel rises at typical and at every corner are set by the 10 pA frame, which the pixel bench's
+solver settings (device bypass, `reltol = 3e-3`, 5 us steps) read high, so both figures understate the
+rise.
+
 The project adds rows of its own for the faults found when the plan was reviewed (`doc/design_review.rst`),
 for the core at pixel pitch and for each drawn cell. The last groups come from `signoff/core.toml` (each
 drawn cell alone) and `signoff/crossing.toml` (one crossing of the specification's ranges, see below).
@@ -123,8 +127,11 @@ judged), are below (extracted core, schematic photoreceptor). Full scale at OSR 
 | fs_hot | 58 024 | 72 103 | 90 240 | 109 254 | 129 044 | 150 363 |
 | sf_cold | 20 920 | 29 551 | 43 408 | 57 530 | 73 280 | 91 079 |
 
-No frame is at 0 or at full scale, so nothing overloads. The offset between corners is the
-photoreceptor's, which off-chip correction removes and the specification does not gate.
+The 10 pA column reads high for the same reason. At tt the same deck at the default tolerance (`agree`,
+with the same 5 us steps) gives 35 101 against 36 753 here. The error is largest at sf_cold, where the
+first decade rises 8 631 LSB here against about 14 000 LSB from the `pr_dc` sweep of the Voltage plan
+(57 mV at 247 LSB a millivolt). No frame is at 0 or at full scale, so nothing overloads. The offset between
+corners is the photoreceptor's, which off-chip correction removes and the specification does not gate.
 
 ![Photoreceptor output against photocurrent at every corner, with the modulator's window](doc/vpix_sweep.png)
 ![Whole-pixel OSR 256 codes against photocurrent, corners and mismatch samples](doc/pixel_codes.png)
@@ -281,7 +288,7 @@ the difference, at 247 LSB a millivolt:
 |---|---|---|
 | Photoreceptor transfer | 12 uV, 3 LSB | The model interpolates the DC sweep itself. Every other point interpolated from its neighbours misses by at most 12 uV at tt (row `model_transfer`, 500 uV). |
 | Core offset | −15.95 mV, 3 940 LSB | Carried into the model from the mid-scale run of the extracted modulator. |
-| Simulator tolerance | up to about 1 100 LSB | The transistor run uses the default tolerance; the pixel bench's `reltol = 3e-3` moved the first drawing's codes by up to 1 105 LSB (not measured again on this drawing). |
+| Simulator tolerance | 1 652 LSB at 10 pA, 518 LSB or less elsewhere | Between the `pixel` bench and `agree`'s transistor run (tt, this drawing). The transistor run uses the default tolerance. |
 | What is left | 37 to 591 LSB | The model reads low by an amount that falls with light, up to 2.4 mV at 10 pA. The photoreceptor's memory at 10 pA (`pr_memory`, 0.7 to 0.9 mV at the end of phi1) is one candidate at the dark end; it has not been separated. |
 
 ### Long records
@@ -494,7 +501,7 @@ the core are OPEN today (see Results), and no release can be cut from either whi
 | `vcmi` | reference | Top-plate common mode of the sampling capacitors in phi1. |
 | `vocm` | reference | OTA output common mode and comparator input common mode. |
 | `ib` | bias | 20 nA sunk by the column's mirror into the OTA's bias diode. Every bias in the pixel is derived from it, and the photoreceptor's current source shares the diode's gate. |
-| `phi1`, `phi2` | clock | Non-overlapping phases at 53 kHz. |
+| `phi1`, `phi2` | clock | Non-overlapping phases at 53 kHz, each 9.2 us high, from 0 to `vdd_dig` (the array's logic level, equal to `vdd` at every locked corner), with 5 ns edges through 1 kohm and 0.225 us between the phases in every clocked testbench. The core's offset, and so the model's agreement, hold for these edges. |
 | `d` | output | The modulator's bit, valid from phi1's rising edge for a whole cycle. |
 | `vdd`, `vss` | supply | Analog supply, 1.62 to 1.98 V. |
 
