@@ -257,4 +257,4 @@ layout, and the tests are those of ``make pytest``.
      - The pixel bench's solver settings read the 10 pA frame high, understating the first decade's
        rise.
      - The README says so beside each figure.
-     - ``agree`` at tt: 1 652 LSB from ``pixel`` at 10 pA.
+     - ``agree`` at tt against ``pixel``, with the figures in the README's agreement budget.
